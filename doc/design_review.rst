@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit work. Each pass
+worked concrete cases through the plan by reading and arithmetic, and each
+finding below was then taken to the shortest simulation that shows it. The
+severity says what the case would have broken. The result column gives the
+figure of the run named there; "schematic" means the leaf cells were simulated
+from their xschem netlists with estimated wire loads.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its present result
+   * - R1
+     - An off trim unit with one switched plate still hangs from lp or Z, so the
+       span falls to 1.11 or the poles sit near 6 kHz at every code.
+     - blocks f0, span, Q
+     - Every part has a transmission gate at both plates, and an off part's inner
+       plates are held at vcm. Both banks are the same cell.
+     - ``bank`` bench (``trim_span``) and ``trim`` bench (``f0_trimmed`` at slow
+       and fast). RESULT_R1
+   * - R2
+     - Rz's poly puts about 0.46 pF on Z, so the -90 degree point reads 8006 Hz
+       while the poles sit at 7826 Hz.
+     - blocks f0
+     - Every bench and the trim fit the complex response from 0.3 f0 to 3 f0
+       (``model/fit.py``) and take f0 and Q from the pole pair.
+     - ``tests/test_fit.py``: Cz = 0.5 pF with a 100 kHz lag, within 0.1 %.
+       Passes.
+   * - R3
+     - At 1.33 uA a branch the eight devices on Z give 46 to 81 uV, rzo of 1.5
+       to 3 Mohm drops Q to 0.5, and the X pair's own conductance puts a zero
+       near 15 kHz.
+     - blocks noise, Q, function
+     - Class-AB X pair at low quiescent current, every Z branch at that current
+       with L of 2 um or more and 100 um2 or more per device.
+     - ``core`` bench (alpha, rzo, Z noise current), rows ``noise``, ``q`` and
+       ``function``. RESULT_R3
+   * - R4
+     - A 40 dB loop puts about 1 H of inductance in Zx, which raises Q by 5 %,
+       and the loop gain follows the rail.
+     - blocks f0 over supply, Q at slow
+     - The loop is sized at slow, and the error amplifier's current is tied to
+       nbias through the replica-biased rail vinv.
+     - ``xloop`` bench, ``core`` bench (Zx), ``f0_trimmed`` at 1.2 and 1.4 V.
+       RESULT_R4
+   * - R5
+     - At slow the inverters' gm moves several times over vcm +/- 0.2 V, so the
+       follower alone gives -40 to -51 dB.
+     - blocks THD
+     - A tail on the X-stage pair, the loop sized at slow, and THD held with vin
+       DC at vcm +/- 50 mV.
+     - ``thd`` bench, both offsets at every corner; ``xloop`` at vcm +/- 0.25 V.
+       RESULT_R5
+   * - R6
+     - With equal diode and cross-coupled inverters the Nauta load sits at its
+       latch boundary, and 1.2 to 2.4 sigma of mismatch flips the gain.
+     - breaks a mismatch sample
+     - Inv3 and Inv6 are 0.8 of Inv4 and Inv5.
+     - ``pm`` row, four samples at each corner; ``core`` bench prints the EA's
+       DC gain. RESULT_R6
+   * - R7
+     - The load, Rx1's poly and Cz do not follow the MIM corner, so the fitted
+       span falls under 1.70 with Cu/Cfix of 1.18 %.
+     - blocks span, f0 at the ends
+     - Cu/Cfix of 1/77 (1.30 %) with Cfix of 77 units, all from one unit cell.
+     - ``trim_span`` at every corner. RESULT_R7
+   * - R8
+     - The inverters' current density moves 13 times from slow to fast, so
+       the margin can fall to 28 degrees at slow.
+     - costs margin on pm
+     - The EA current is tied to nbias, and pm is held at 50 degrees over every
+       corner and both Y offsets.
+     - ``pm`` row at three corners with four samples. RESULT_R8
+   * - R9
+     - A linear bank steps by Cu/Cfix at code 0 and spans at most 1 + 63
+       Cu/Cfix, so a step under 1 % caps the span at 1.63 against 1.70.
+     - step row out of reach
+     - None keeps both. The span and the f0 rows are kept, and the step row
+       stays unmet, with three recorded attempts in the design notes.
+     - ``bank`` bench. RESULT_R9
+   * - R10
+     - vcm tracks vdd, so a start-up timed from 1.1 V fails by construction on
+       a 1 ms ramp.
+     - startup row
+     - The row times from vdd crossing 95 % of its final value.
+     - ``startup`` bench, ramps of 1 us and 1 ms. RESULT_R10
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its present result
+   * - S1
+     - The X stage also charges the capacitance on X (Rx1's poly, the EA gate,
+       the Miller capacitor), and the Z mirror copies that current. The
+       numerator gains a term -s^2 Cx C1z Rx1 Rz, which a fit with one real zero
+       cannot follow, so f0 reads 3 to 6 % high.
+     - blocks f0 after trim
+     - The fit has a free second-order numerator, and ``model/biquad.py``
+       carries Cx in its equations.
+     - ``tests/test_fit.py``, Cx = 0.5 pF case, within 0.1 %. Passes.
+   * - S2
+     - The lp load adds to C1, so a part trimmed with 1 pF and used with none
+       ends about 2.5 % high, and with res and cap low the bank runs out.
+     - blocks f0 after trim
+     - Trim is made with the final load on lp, and the datasheet allows
+       0.1 pF of change after it. The trim bench runs with 0 and 1 pF.
+     - Row ``f0_trimmed_unloaded`` (own row) beside ``f0_trimmed``.
+       RESULT_S2
+   * - S3
+     - A bias that never starts settles at a dead level soon after vdd reaches
+       95 %, so the start-up row passes.
+     - hides a dead start-up
+     - The startup bench prints no settling time below 0.1 uA, and the settled
+       bias current and vcm are held in bands around the running point.
+     - Rows ``startup_ibias`` and ``startup_vcm`` (own rows), both ramps.
+       RESULT_S3
+   * - S4
+     - The vcm buffer had no stability check and its pin no load limit, and an
+       integrator may add 20 to 100 pF.
+     - can ring or oscillate
+     - The vcm pin is specified for 0 to 100 pF and up to 1 uA DC. The buffer
+       and the vinv follower each have a phase-margin bench.
+     - Rows ``vcm_pm`` and ``vinv_pm`` (own rows), four samples at each
+       corner. RESULT_S4

@@ -1,0 +1,60 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Z mirror: copies of the X pair, crossed into two simple mirrors} -400 -300 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=gp}
+C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=gn}
+C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=z}
+
+T {PMOS copy into the NMOS mirror} -20 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPC L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 30 2 0 {name=l4 sig_type=std_logic lab=dn}
+T {exactly MPX: 100 um2, L = 5} -20 50 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MNDZ L=16 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l5 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 20 270 2 0 {name=l6 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 20 300 2 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 330 2 0 {name=l8 sig_type=std_logic lab=vss}
+T {128 um2 at L = 16 for rzo
+and for noise at 0.2 uA} -20 350 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=MNZ L=16 W=7.7 nf=1 mult=1 ad=2.233 pd=15.98 as=2.233 ps=15.98 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l9 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 220 270 2 0 {name=l10 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 220 300 2 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 330 2 0 {name=l12 sig_type=std_logic lab=vss}
+T {W = 7.7, not 8: every leg from X to Z
+runs at a higher drain voltage than
+the one it copies, which left alpha
+3 to 4 % high with equal sizes} 180 350 0 0 0.2 0.2 {}
+
+T {NMOS copy into the PMOS mirror} 480 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=MNCZ L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l13 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 520 270 2 0 {name=l14 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 520 300 2 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 330 2 0 {name=l16 sig_type=std_logic lab=vss}
+T {exactly MNX} 480 350 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MPDZ L=16 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l17 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 520 -30 2 0 {name=l18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 0 2 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 30 2 0 {name=l20 sig_type=std_logic lab=dp}
+T {as MNDZ} 480 50 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MPZ L=16 W=7.7 nf=1 mult=1 ad=2.233 pd=15.98 as=2.233 ps=15.98 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l21 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 720 -30 2 0 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 0 2 0 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 30 2 0 {name=l24 sig_type=std_logic lab=z}
+T {as MNZ} 680 50 0 0 0.2 0.2 {}
