@@ -5,7 +5,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test response clean
 
 all: netlists
 
@@ -21,6 +21,11 @@ build/xschem/%.spice: xschem/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/biquad.toml
+
+# the filter at tt, trimmed, and its response plot
+response: netlists
+	signoff sim signoff/biquad.toml response function --corner tt
+	$(PYTHON) doc/plot_response.py build/signoff/biquad.sim.response+function/spec/response/tt/response.txt doc/response_tt.png
 
 clean:
 	rm -rf build

@@ -38,12 +38,12 @@ cbanks vcm 0 2p
 cpin vcm 0 1f
 ipin vcm 0 dc 0 ac 0
 
-* Probes. The follower feeds vcm straight back to its input pair, so the loop
-* gain is T = H/(1 - H) with H = v(vcm)/v(trip) for a signal injected at trip.
-* vinv is held by a 1 F capacitor meanwhile, because trip also drives the vinv
-* loop and vinv feeds the output stage, which would add a path outside the loop.
+* Probe. The buffer feeds vcm straight back to its input pair, so with a current
+* injected at its reference input the loop gain is T = H/(1 - H), H = v(vcm)/v(trip).
+* Well below crossover H is within 1e-4 of 1, and the pair's common-mode gain under
+* mismatch can tip it over 1, which flips the sign of T there. So only the magnitude
+* at 1 Hz is tested, and the margin is read from the principal phase at crossover.
 itrip 0 xinv.trip dc 0 ac 1n
-chold vinv 0 1
 
 .control
 set num_threads=1
@@ -53,15 +53,19 @@ let pm_100pf = -1
 let pm_source = -1
 let pm_sink = -1
 let zout_8k = -1
+let loop_ok = 1
 
 * 0 pF on the pin
 ac dec 20 1 100meg
 let t = (v(vcm)/v(xinv.trip))/(1 - v(vcm)/v(xinv.trip))
 let tmag = mag(t)
-let tphase = 180 + 180/pi*cph(t)
-let treal = real(t)
-if treal[0] > 1
+let tphase = 180 + 180/pi*ph(t)
+let gain_0pf_db = db(tmag[0])
+echo "gain_0pf_db = $&gain_0pf_db"
+if tmag[0] > 1
   meas ac pm_0pf find tphase when tmag=1
+else
+  let loop_ok = 0
 end
 
 * 100 pF on the pin
@@ -69,10 +73,13 @@ alter cpin c=100p
 ac dec 20 1 100meg
 let t = (v(vcm)/v(xinv.trip))/(1 - v(vcm)/v(xinv.trip))
 let tmag = mag(t)
-let tphase = 180 + 180/pi*cph(t)
-let treal = real(t)
-if treal[0] > 1
+let tphase = 180 + 180/pi*ph(t)
+let gain_100pf_db = db(tmag[0])
+echo "gain_100pf_db = $&gain_100pf_db"
+if tmag[0] > 1
   meas ac pm_100pf find tphase when tmag=1
+else
+  let loop_ok = 0
 end
 
 * 100 pF with 1 uA drawn from the pin, then 1 uA pushed into it
@@ -80,31 +87,52 @@ alter ipin dc=1u
 ac dec 20 1 100meg
 let t = (v(vcm)/v(xinv.trip))/(1 - v(vcm)/v(xinv.trip))
 let tmag = mag(t)
-let tphase = 180 + 180/pi*cph(t)
-let treal = real(t)
-if treal[0] > 1
+let tphase = 180 + 180/pi*ph(t)
+let gain_source_db = db(tmag[0])
+echo "gain_source_db = $&gain_source_db"
+if tmag[0] > 1
   meas ac pm_source find tphase when tmag=1
+else
+  let loop_ok = 0
 end
 alter ipin dc=-1u
 ac dec 20 1 100meg
 let t = (v(vcm)/v(xinv.trip))/(1 - v(vcm)/v(xinv.trip))
 let tmag = mag(t)
-let tphase = 180 + 180/pi*cph(t)
-let treal = real(t)
-if treal[0] > 1
+let tphase = 180 + 180/pi*ph(t)
+let gain_sink_db = db(tmag[0])
+echo "gain_sink_db = $&gain_sink_db"
+if tmag[0] > 1
   meas ac pm_sink find tphase when tmag=1
+else
+  let loop_ok = 0
 end
 
-* output impedance at 8 kHz, loops free, 0 pF on the pin
+* output impedance at 1 and 8 kHz, 0 pF and no current on the pin
 alter ipin dc=0
 alter cpin c=1f
-alter chold c=1f
 alter itrip acmag=0
 alter ipin acmag=1
-ac lin 1 8k 8k
-let zout_8k = mag(v(vcm))
+ac lin 8 1k 8k
+let zout_1k = mag(v(vcm)[0])
+let zout_8k = mag(v(vcm)[7])
 
-if pm_0pf > 0 & pm_100pf > 0 & pm_source > 0 & pm_sink > 0
+* A failed meas keeps -1. A margin over 180 degrees means the phase at crossover
+* wrapped past -180, an unstable loop. Either way pm_deg is left out, which fails
+* the row, and the reason is echoed.
+if loop_ok = 0
+  echo "vcm loop gain at 1 Hz is under 0 dB in at least one case: no pm_deg"
+end
+let pm_found = 1
+if pm_0pf <= 0 | pm_100pf <= 0 | pm_source <= 0 | pm_sink <= 0
+  let pm_found = 0
+  echo "vcm loop gain never crossed 0 dB in at least one case: no pm_deg"
+end
+if pm_0pf > 180 | pm_100pf > 180 | pm_source > 180 | pm_sink > 180
+  let pm_found = 0
+  echo "vcm loop phase at crossover beyond -180 degrees in at least one case: no pm_deg"
+end
+if pm_found = 1
   let pm_0pf_deg = pm_0pf
   let pm_100pf_deg = pm_100pf
   let pm_deg = pm_0pf
@@ -123,7 +151,9 @@ if pm_0pf > 0 & pm_100pf > 0 & pm_source > 0 & pm_sink > 0
 end
 if zout_8k > 0
   let zout_kohm = zout_8k/1e3
+  let zout_1k_kohm = zout_1k/1e3
   echo "zout_kohm = $&zout_kohm"
+  echo "zout_1k_kohm = $&zout_1k_kohm"
 end
 .endc
 

@@ -60,8 +60,11 @@ let tmag = mag(t)
 let tphase = 180 + 180/pi*cph(t)
 let treal = real(t)
 let gain_nominal = vecmax(tmag)
+let gain_nominal_db = db(gain_nominal)
+echo "gain_nominal_db = $&gain_nominal_db"
 * With the pass device in dropout the loop gain never reaches 1, so there is
 * no crossover and the loop cannot ring: the margin is taken as 180 degrees.
+* The peak gain is printed beside it, since a flat 180 shows no mismatch.
 if treal[0] > 0 & gain_nominal < 1
   let pm_nominal = 180
 end
@@ -80,6 +83,8 @@ let tmag = mag(t)
 let tphase = 180 + 180/pi*cph(t)
 let treal = real(t)
 let gain_light = vecmax(tmag)
+let gain_light_db = db(gain_light)
+echo "gain_light_db = $&gain_light_db"
 if treal[0] > 0 & gain_light < 1
   let pm_light = 180
 end
@@ -98,6 +103,8 @@ let tmag = mag(t)
 let tphase = 180 + 180/pi*cph(t)
 let treal = real(t)
 let gain_heavy = vecmax(tmag)
+let gain_heavy_db = db(gain_heavy)
+echo "gain_heavy_db = $&gain_heavy_db"
 if treal[0] > 0 & gain_heavy < 1
   let pm_heavy = 180
 end
@@ -115,6 +122,7 @@ if pm_nominal > 0 & pm_light > 0 & pm_heavy > 0
   end
   echo "pm_deg = $&pm_deg"
 end
+
 .endc
 
 .end

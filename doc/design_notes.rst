@@ -1,0 +1,227 @@
+Design notes
+============
+
+These notes keep what went wrong on the way to the first transistor-level
+circuit, why, and what was changed. Figures are from the schematic (xschem
+netlists with junction areas and estimated wire loads) and name the bench and
+corner that made them. Corners are tt (1.3 V, 27 C), slow (ss, res and cap
+high, 1.2 V, 0 C) and fast (ff, res and cap low, 1.4 V, 70 C).
+
+Departures from the plan
+------------------------
+
+X stage
+   The plan's X stage was a PMOS pair driving the class-AB X pair through two
+   diode mirrors. On its own that gave about 37 dB of loop gain at 1 kHz and a
+   Zx near 10 % of Rx1 (``xloop`` and ``core`` at tt). We put a gain stage in
+   front of it: a PMOS pair with an NMOS mirror load (stage A) drives a second
+   PMOS pair (stage B) whose two drains feed the gn diode and, through one more
+   mirror, the gp diode. Compensation is 18 pF from stage A's output to vss in
+   series with 20 kohm of res_high_po, a lead zero near 440 kHz.
+
+X pair current
+   In this push-pull drive the X pair's peak current is exactly twice its
+   quiescent current. At 0.2 uA quiescent it delivers 0.4 uA, short of the
+   plan's 0.5 uA, but full scale at f0 needs about 0.35 uA.
+
+Error amplifier current
+   inv_bias regulates vinv so that the replica unit inverter carries 8 IB
+   (2 uA at tt). The error amplifier holds 9.2 units (Inv1 and Inv2 one each,
+   Inv4 and Inv5 two each, Inv3 and Inv6 1.6 each), so it draws 18.8 uA at tt
+   instead of the plan's 12 uA, and inv_bias draws 6.7 uA instead of 4 uA
+   after the fix for vcm below. The macro still draws 30.9 uA at tt against
+   40 uA (``supply``, tt).
+
+Loop targets
+   The plan sized the X loop at slow for 55 dB at 1 kHz, a unity-gain
+   frequency of 0.5 MHz and |Zx(8 kHz)| under 7 kohm. The first cut reaches
+   45.7 to 48.3 dB and 57 to 80 kHz over four samples at slow (``xloop``), and
+   92 kohm at slow (``core``). The
+   100 um2 X pair and its copies put gate poles near 1 MHz, and the error
+   amplifier's gain moves from 2.1 to 5.0 over Y = vcm +/- 0.25 V, which forces
+   heavy compensation. Every row that these targets protect is still met: Q is
+   0.682 to 0.758 over every corner and sample (``trim``), and f0 stays within
+   2 % at 1.2 and 1.4 V.
+
+Trim with the load in place
+   The lp load adds directly to C1. A part trimmed with 1 pF on lp and used
+   with none would end about 2.5 % high, so the trim is made with the final
+   load connected, and the load may change by no more than 0.1 pF afterwards.
+   The bank covers loads of 0 to 1 pF: the own row ``f0_trimmed_unloaded``
+   trims and measures with no load at every corner.
+
+Failures and fixes
+------------------
+
+Error amplifier and X stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loop gain flat above 100 kHz
+   Stage B's reference gate was first tied to stage A's diode node, which
+   carries half the signal, so the signal bypassed stage A's output. Stage B's
+   reference now comes from its own replica diode.
+
+Miller compensation from X
+   A Miller capacitor from X to stage A's output did not split the poles,
+   because the X pair's gain into Rx1 is only about 4 (5.6 uS times 0.7 Mohm),
+   and its right-half-plane zero sat low. It was replaced by a shunt capacitor
+   with a series resistor at stage A's output.
+
+Error amplifier gain moves with Y
+   The EA's gain is 2.1 at vcm and 5.0 at vcm + 0.25 V, because the output
+   common mode falls to 0.34 V. That case sets the phase margin, so the
+   compensation was sized there (``xloop``, Y at vcm + 0.25 V).
+
+Alpha 3 to 7 % high
+   Every copy leg from X to Z runs at a higher drain voltage than the device it
+   copies. The Z mirror now uses L = 16 um devices, and its output devices are
+   7.7/8 of its diodes, which brings alpha to 0.999 at tt, 0.980 at slow and
+   1.012 at fast (``core``).
+
+Alpha and EA gain read wrong
+   In the filter, Z moves, so the 20 to 40 Mohm of rzo draws current and alpha
+   read low. The core bench now reads alpha with Z held. The EA gain read wrong
+   in closed loop because the offset between x and y turns the common mode into
+   a differential output, so the bench solves two runs together for the
+   differential gain.
+
+Stage A tail out of saturation
+   At slow with Y at vcm - 0.25 V the tail of a W = 4 um pair left saturation.
+   The pair is now W = 12 um.
+
+Bias and references
+~~~~~~~~~~~~~~~~~~~
+
+vinv loop could not reach its gate level
+   A PMOS copy running from vinv cannot pull the pass device's gate above vinv,
+   but at fast that gate must sit near 1.05 V with vinv at 0.84 V. The replica
+   current is now copied by an NMOS and mirrored up from vdd.
+
+Class-A vcm buffer
+   A two-stage Miller buffer with a PMOS common-source output at 1.25 uA gave
+   28 degrees with 100 pF on vcm, and a single-stage OTA would need about 6 uA
+   to reach 14 kohm. The output stage became a copy of the replica inverter,
+   class AB, which gives about 70 degrees at 100 pF with 7.2 pF of Miller
+   capacitance (``vcmloop``).
+
+Replica current off by 15 %
+   The W = 0.5 um sense copy conducts more than W/6 of the replica, so the
+   replica ran at 2.31 uA with a 3/4 mirror. The mirror is now 2.3/4.
+
+Bias spread from the PMOS mirror
+   With a W = 4, L = 2 um PMOS mirror in the beta multiplier, nbias moved by
+   4 mV sigma. W = 8, L = 4 um halved it on the same seed.
+
+Trim bank
+~~~~~~~~~
+
+Switch resistance at slow
+   At slow both halves of a transmission gate are weak a little above vcm, so
+   part 5 peaked at 33 kohm with equal widths. The PMOS is now twice the NMOS,
+   which gives 20.8 kohm, 0.7 % of that part's reactance at 8 kHz
+   (``bankcap``, slow). Wider gates add channel charge on lp and Z.
+
+Leakage read from gmin
+   The first leakage figure was exactly 83 Gohm, 12 junctions times ngspice's
+   default gmin of 1 pS. The bench now sets ``.option gmin=1e-15``.
+
+Filter
+~~~~~~
+
+THD set by vcm
+   The first whole-filter THD was -47.1 dB at tt and -31.7 dB at slow
+   (``thd``). A transient of the macro with 400 mVpp at 1 kHz
+   (``build/dev/lead/thd_diag.sp``, slow) showed X following vin cleanly, but
+   vin itself already distorted: the inverters' supply current rises on both
+   sides of their trip point, vinv carries a 2 kHz ripple (5 mV at slow, where
+   vinv is in dropout), and vcm followed it by 4.9 mV because the replica that
+   set vcm ran from vinv. The bench's source is referred to vcm, as the
+   upstream stage will be. vcm now takes its reference from a second,
+   half-size replica fed with 4 IB from vdd, and the buffer's output stage is a
+   PMOS common source from vdd with a sink from nbias. vcm's second harmonic
+   fell from 780 to 0.4 uV at tt and from 4.9 mV to 0.7 uV at slow, and THD is
+   -63.4, -60.7 and -65.2 dB at tt, slow and fast. The conveyor now sets it
+   (Z carries 0.37 to 0.58 mV of second harmonic). The fix costs 1.7 uA.
+
+Wide mirror copy in another model bin
+   A single W = 8 um PMOS copied only 2.3 times its W = 2 um diode's current,
+   not 4, because the two widths fall in different model bins, so the new
+   replica ran at half density and vcm sat 27 mV below the EA's trip point.
+   Four repeated W = 2 um devices fixed it (0.525 V against 0.527 V at tt).
+
+vcm output impedance at slow
+   With a 14 pF Miller capacitor vcm's output impedance at 8 kHz was 14.8 to
+   17.4 kohm at slow, and a smaller capacitor alone cost margin (54 degrees at
+   fast). A 400 kohm res_high_po in series let the capacitor fall to 4.4 pF,
+   which gives 66.8 degrees or more and 6.3 kohm at most (``vcmloop``).
+
+vcm loop bench lost its figure
+   The bench reads the loop gain as H/(1 - H) from the follower's response.
+   Far below crossover H is within 1e-4 of 1, and under mismatch it can sit
+   just above 1, which flipped the sign of the loop gain at 1 Hz and made the
+   bench skip its margin (slow, sample 2). It now tests only the magnitude at
+   1 Hz and reads the margin at the crossover, and prints nothing when there is
+   no valid crossing. The vinv bench also prints the peak loop gain, because in
+   dropout at slow it has no crossover and reads 180 degrees.
+
+Fit with a free cubic denominator
+   The first response fit took a general cubic over a quadratic. On an ideal
+   biquad the spare pole and zero landed in the right half plane and cancelled,
+   and the pole pair read a factor of pi low from a unit slip. The fit now
+   searches the lag on a log scale and solves the rest linearly for each trial
+   lag (``tests/test_fit.py``).
+
+THD offsets read the same
+   The THD bench first set its DC offset on the source's dc value, which a
+   transient never sees, so both offsets gave -47.76 dB. The offset now goes
+   into the sine itself.
+
+Trim step out of reach
+----------------------
+
+A linear bank steps by Cu/Cfix at code 0 and spans at most 1 + 63 Cu/Cfix, so
+a step under 1 % caps the capacitance span at 1.63, while the kit's R C spread
+needs 1.70 in f0 after the fixed capacitance that does not follow the MIM
+corner. Three banks were run through the ``bank`` bench at tt, slow and fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Bank
+     - Largest step (fast)
+     - Smallest span (slow)
+   * - 1
+     - 77 fixed units of 9.4 um (Cu/Cfix 1.30 %), the present design
+     - 1.219 %
+     - 1.752
+   * - 2
+     - 100 fixed units of 8.23 um (Cu/Cfix 1.00 %)
+     - 0.951 %
+     - 1.578
+   * - 3
+     - 88 fixed units of 8.79 um (Cu/Cfix 1.14 %)
+     - 1.075 %
+     - 1.656
+
+Only the first holds the span and f0 rows, so it stays, and ``trim_step``
+stays listed as unmet at 1.219 %.
+
+Known limitations
+-----------------
+
+Passband gain under mismatch
+   The error amplifier has no tail, so the loop forces Inv1 and Inv2 to the
+   same output and beta is the ratio of their transconductances. Mismatch moves
+   that ratio by about 3 to 4 % sigma with the 3 um2 unit inverters (``core``,
+   four samples at each corner), and the gain at 1 kHz spreads from -0.74 to
+   +0.81 dB over eight samples at each corner (``trim``, sign-off run), against
+   0.3 dB. Nine times the input area brought the sigma to 3.2 % on the conveyor
+   alone, so area alone would need about a hundred times. A shared tail under
+   the two input inverters would make beta a matter of offset rather than gm
+   ratio, and needs its own review. The own row ``gain_1k_mismatch`` keeps this
+   open.
+
+Alpha at slow under mismatch
+   alpha is 0.950 to 0.975 over four samples at slow (``core``), against the
+   plan's 2 %. Q still holds (0.758 at worst, limit 0.781).
