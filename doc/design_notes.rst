@@ -7,41 +7,45 @@ netlists with junction areas and estimated wire loads) and name the bench and
 corner that made them. Corners are tt (1.3 V, 27 C), slow (ss, res and cap
 high, 1.2 V, 0 C) and fast (ff, res and cap low, 1.4 V, 70 C).
 
-Departures from the plan
-------------------------
+Departures from the architecture
+--------------------------------
+
+These depart from "surdo-biquad architecture" where a simulation showed it
+wrong or short.
 
 X stage
-   The plan's X stage was a PMOS pair driving the class-AB X pair through two
-   diode mirrors. On its own that gave about 37 dB of loop gain at 1 kHz and a
-   Zx near 10 % of Rx1 (``xloop`` and ``core`` at tt). We put a gain stage in
-   front of it: a PMOS pair with an NMOS mirror load (stage A) drives a second
-   PMOS pair (stage B) whose two drains feed the gn diode and, through one more
-   mirror, the gp diode. Compensation is 18 pF from stage A's output to vss in
-   series with 20 kohm of res_high_po, a lead zero near 440 kHz.
+   The architecture's X stage (Blocks and ports) was a PMOS pair driving the
+   class-AB X pair through two diode mirrors. On its own that gave about 37
+   dB of loop gain at 1 kHz and a Zx near 10 % of Rx1 (``xloop`` and
+   ``core`` at tt). We put a gain stage in front of it: a PMOS pair with an
+   NMOS mirror load (stage A) drives a second PMOS pair (stage B) whose two
+   drains feed the gn diode and, through one more mirror, the gp diode.
+   Compensation is 18 pF from stage A's output to vss in series with 20 kohm
+   of res_high_po, a lead zero near 440 kHz.
 
 X pair current
    In this push-pull drive the X pair's peak current is exactly twice its
    quiescent current. At 0.2 uA quiescent it delivers 0.4 uA, short of the
-   plan's 0.5 uA, but full scale at f0 needs about 0.35 uA.
+   architecture's 0.5 uA, but full scale at f0 needs about 0.35 uA.
 
 Error amplifier current
-   inv_bias regulates vinv so that the replica unit inverter carries 8 IB
-   (2 uA at tt). The error amplifier holds 9.2 units (Inv1 and Inv2 one each,
-   Inv4 and Inv5 two each, Inv3 and Inv6 1.6 each), so it draws 18.8 uA at tt
-   instead of the plan's 12 uA, and inv_bias draws 6.7 uA instead of 4 uA
-   after the fix for vcm below. The macro still draws 30.9 uA at tt against
-   40 uA (``supply``, tt).
+   inv_bias regulates vinv so that the replica unit inverter carries 8 IB (2
+   uA at tt). The error amplifier holds 9.2 units (Inv1 and Inv2 one each,
+   Inv4 and Inv5 two each, Inv3 and Inv6 1.6 each), so it draws 18.8 uA at
+   tt instead of the 12 uA of the block table, and inv_bias draws 6.7 uA
+   instead of 4 uA after the fix for vcm below. The macro still draws 30.9
+   uA at tt against 40 uA (``supply``, tt).
 
 Loop targets
-   The plan sized the X loop at slow for 55 dB at 1 kHz, a unity-gain
-   frequency of 0.5 MHz and |Zx(8 kHz)| under 7 kohm. The first cut reaches
-   45.7 to 48.3 dB and 57 to 80 kHz over four samples at slow (``xloop``), and
-   92 kohm at slow (``core``). The
-   100 um2 X pair and its copies put gate poles near 1 MHz, and the error
-   amplifier's gain moves from 2.1 to 5.0 over Y = vcm +/- 0.25 V, which forces
-   heavy compensation. Every row that these targets protect is still met: Q is
-   0.682 to 0.758 over every corner and sample (``trim``), and f0 stays within
-   2 % at 1.2 and 1.4 V.
+   The architecture (Headroom and the X loop) sized the X loop at slow for
+   55 dB at 1 kHz, a unity-gain frequency of 0.5 MHz and the magnitude of Zx
+   at 8 kHz under 7 kohm. The first cut reaches 45.7 to 48.3 dB and 57 to 80
+   kHz over four samples at slow (``xloop``), and 92 kohm at slow
+   (``core``). The 100 um2 X pair and its copies put gate poles near 1 MHz,
+   and the error amplifier's gain moves from 2.1 to 5.0 over Y = vcm +/-
+   0.25 V, which forces heavy compensation. Every row that these targets
+   protect is still met: Q is 0.682 to 0.758 over every corner and sample
+   (``trim``), and f0 stays within 2 % at 1.2 and 1.4 V.
 
 Trim with the load in place
    The lp load adds directly to C1. A part trimmed with 1 pF on lp and used
@@ -224,4 +228,4 @@ Passband gain under mismatch
 
 Alpha at slow under mismatch
    alpha is 0.950 to 0.975 over four samples at slow (``core``), against the
-   plan's 2 %. Q still holds (0.758 at worst, limit 0.781).
+   2 % of its budget. Q still holds (0.758 at worst, limit 0.781).

@@ -1,12 +1,16 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit work. Each pass
-worked concrete cases through the plan by reading and arithmetic, and each
-finding below was then taken to the shortest simulation that shows it. The
-severity says what the case would have broken. The result column gives the
-figure of the run named there; "schematic" means the leaf cells were simulated
-from their xschem netlists with estimated wire loads.
+The plan, "surdo-biquad architecture", was reviewed twice, before and during
+the first circuit work. Each pass worked concrete cases through it by reading
+and arithmetic, and each finding below was then taken to the shortest
+simulation that shows it. The severity says what the case would have broken.
+The result column gives the figure of the run named there. "Sign-off run" is
+``signoff run signoff/biquad.toml`` on the commit that holds this table, and
+``core`` is ``signoff sim signoff/biquad.toml core --corner tt,slow,fast
+--samples 4``. "Schematic" means that the leaf cells were simulated from their
+xschem netlists with junction areas and estimated wire loads, since no layout
+exists yet.
 
 First review
 ------------
@@ -52,7 +56,7 @@ First review
      - The loop is sized at slow, and the error amplifier's current is tied to
        nbias through the replica-biased rail vinv.
      - ``xloop`` bench, ``core`` bench (Zx), ``f0_trimmed`` at 1.2 and 1.4 V.
-       Over four samples, loop gain at 1 kHz 53.4 to 55.7 dB and unity gain at 140 to 199 kHz at tt, but 45.7 to 48.3 dB and 57 to 80 kHz at slow (``xloop``), and |Zx(8 kHz)| 92 kohm at slow (``core``), short of the plan (design notes). The rows it protects are met: f0 7963 to 8046 Hz at 1.2 and 1.4 V, Q at slow 0.738 nominal (sign-off run, schematic).
+       Over four samples, loop gain at 1 kHz 53.4 to 55.7 dB and unity gain at 140 to 199 kHz at tt, but 45.7 to 48.3 dB and 57 to 80 kHz at slow (``xloop``), and the magnitude of Zx at 8 kHz 92 kohm at slow (``core``), short of the architecture's targets (design notes). The rows it protects are met: f0 7963 to 8046 Hz at 1.2 and 1.4 V, Q at slow 0.738 nominal (sign-off run, schematic).
    * - R5
      - At slow the inverters' gm moves several times over vcm +/- 0.2 V, so the
        follower alone gives -40 to -51 dB.
