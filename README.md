@@ -44,23 +44,23 @@ rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Measured | Status |
 |---|---|---|---|
-| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7963 to 8046 Hz | met |
-| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7781 to 8155 Hz | met |
-| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.682 to 0.758 | met |
-| Gain at 1 kHz, every corner | -0.3 to 0.3 dB | -0.019 to -0.003 dB | met |
-| Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.74 to +0.81 dB | open |
-| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -65.2 to -60.7 dB | met |
-| Output noise, 100 Hz to 8 kHz | 60 uVrms at most | 43.2 to 51.1 uVrms | met |
-| X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 73.6 to 86.6 degrees | met |
-| Supply current at tt, idle | 40 uA at most | 30.9 uA | met |
-| Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.750 to 1.764 | met |
-| Largest trim step, codes 0 to 1 | 1 % at most | 1.195 to 1.221 % | open |
-| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 25.7 dB | met |
-| Rejection, untrimmed, every corner | 16 dB at least | 20.9 to 30.6 dB | met |
-| Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 16.8 us | met |
-| Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.499 to 0.532 V | met |
-| vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 66.8 and 86.6 degrees at worst | met |
-| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7957 to 8089 Hz | met |
+| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7963 to 8046 Hz | met, schematic |
+| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7781 to 8155 Hz | met, schematic |
+| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.682 to 0.758 | met, schematic |
+| Gain at 1 kHz, every corner | -0.3 to 0.3 dB | -0.019 to -0.003 dB | met, schematic |
+| Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.74 to +0.81 dB | open, schematic |
+| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -65.2 to -60.7 dB | met, schematic |
+| Output noise, 100 Hz to 8 kHz | 60 uVrms at most | 43.2 to 51.1 uVrms | met, schematic |
+| X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 73.6 to 86.6 degrees | met, schematic |
+| Supply current at tt, idle | 40 uA at most | 30.9 uA | met, schematic |
+| Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.750 to 1.764 | met, schematic |
+| Largest trim step, codes 0 to 1 | 1 % at most | 1.195 to 1.221 % | open, schematic |
+| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 25.7 dB | met, schematic |
+| Rejection, untrimmed, every corner | 16 dB at least | 20.9 to 30.6 dB | met, schematic |
+| Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 16.8 us | met, schematic |
+| Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.499 to 0.532 V | met, schematic |
+| vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 66.8 and 86.6 degrees at worst | met, schematic |
+| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7957 to 8089 Hz | met, schematic |
 | Model against transistors, trim on the model, dynamic range | 2 %, 7840 to 8160 Hz, 72 dB | not built | open |
 
 At tt the untrimmed filter sits at 7930 Hz at the nominal code 27. The trim
@@ -111,3 +111,16 @@ f0 at codes 16 and 48 from the complex response between 0.3 f0 and 3 f0, takes
 neighbour on the far side of the target, and keeps the closer. The procedure is
 `model/trim.py`, and the trim bench runs it on the transistors at every corner
 and mismatch sample.
+
+The trim bench prints f0 at the nominal code before the trim and at the chosen
+code after it, both at 27 C and 1.3 V. Over eight mismatch samples in the
+sign-off run (schematic):
+
+| Corner | Before trim, code 27 | After trim |
+|---|---|---|
+| tt | 7921 to 7941 Hz (6.9 Hz sigma) | 7994 to 8014 Hz (7.1 Hz sigma) |
+| slow | 6192 to 6209 Hz (6.7 Hz sigma) | 8003 to 8032 Hz (11.5 Hz sigma) |
+| fast | 10496 to 10522 Hz (8.2 Hz sigma) | 7974 to 8027 Hz (23.3 Hz sigma) |
+
+After the trim the spread is set by the code step of about 1.2 %, since each
+sample lands on its own code.
