@@ -17,7 +17,7 @@ with Fixture(folder, extra=["vsource src vcm dc 0 ac 1"]) as fixture:
     fitted = f0_of(fixture)
     data = fixture.table("v(lp)/v(vin)", "ac dec 40 100 100k")
 
-np.savetxt(folder / "response.txt", np.column_stack([data[:, 0], data[:, 1], data[:, 2]]),
+np.savetxt(folder / "response.txt", data[:, :3],
            header=f"frequency re im; code {trimmed['code']}, f0 {fitted['f0_hz']:.1f} Hz, Q {fitted['q']:.4f}")
 print(f"code = {trimmed['code']}")
 print(f"f0_hz = {fitted['f0_hz']:.2f}")

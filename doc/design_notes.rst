@@ -4,8 +4,12 @@ Design notes
 These notes keep what went wrong on the way to the first transistor-level
 circuit, why, and what was changed. Figures are from the schematic (xschem
 netlists with junction areas and estimated wire loads) and name the bench and
-corner that made them. Corners are tt (1.3 V, 27 C), slow (ss, res and cap
-high, 1.2 V, 0 C) and fast (ff, res and cap low, 1.4 V, 70 C).
+corner that made them: a bench name such as ``core`` marks a run of ``signoff
+sim signoff/biquad.toml BENCH`` at the state of the design that the note
+describes, and "sign-off run" marks ``signoff run signoff/biquad.toml`` on the
+present commit. Figures from a prototype deck that was not kept say so. Corners
+are tt (1.3 V, 27 C), slow (ss, res and cap high, 1.2 V, 0 C) and fast (ff, res
+and cap low, 1.4 V, 70 C).
 
 Departures from the architecture
 --------------------------------
@@ -16,8 +20,8 @@ wrong or short.
 X stage
    The architecture's X stage (Blocks and ports) was a PMOS pair driving the
    class-AB X pair through two diode mirrors. On its own that gave about 37
-   dB of loop gain at 1 kHz and a Zx near 10 % of Rx1 (``xloop`` and
-   ``core`` at tt). We put a gain stage in front of it: a PMOS pair with an
+   dB of loop gain at 1 kHz and a Zx near 10 % of Rx1 at tt, on a prototype
+   deck of the conveyor that was not kept. We put a gain stage in front of it: a PMOS pair with an
    NMOS mirror load (stage A) drives a second PMOS pair (stage B) whose two
    drains feed the gn diode and, through one more mirror, the gp diode.
    Compensation is 18 pF from stage A's output to vss in series with 20 kohm
@@ -134,24 +138,26 @@ Filter
 
 THD set by vcm
    The first whole-filter THD was -47.1 dB at tt and -31.7 dB at slow
-   (``thd``). A transient of the macro with 400 mVpp at 1 kHz
-   (``build/dev/lead/thd_diag.sp``, slow) showed X following vin cleanly, but
-   vin itself already distorted: the inverters' supply current rises on both
-   sides of their trip point, vinv carries a 2 kHz ripple (5 mV at slow, where
-   vinv is in dropout), and vcm followed it by 4.9 mV because the replica that
-   set vcm ran from vinv. The bench's source is referred to vcm, as the
-   upstream stage will be. vcm now takes its reference from a second,
-   half-size replica fed with 4 IB from vdd, and the buffer's output stage is a
-   PMOS common source from vdd with a sink from nbias. vcm's second harmonic
-   fell from 780 to 0.4 uV at tt and from 4.9 mV to 0.7 uV at slow, and THD is
-   -63.4, -60.7 and -65.2 dB at tt, slow and fast. The conveyor now sets it
-   (Z carries 0.37 to 0.58 mV of second harmonic). The fix costs 1.7 uA.
+   (``thd``). A transient of the macro with 400 mVpp at 1 kHz (a prototype
+   deck that was not kept, slow) showed X following vin cleanly, but vin
+   itself already distorted: the inverters' supply current rises on both
+   sides of their trip point, vinv carries a 2 kHz ripple (5 mV at slow,
+   where vinv is in dropout), and vcm followed it by 4.9 mV because the
+   replica that set vcm ran from vinv. The bench's source is referred to
+   vcm, as the upstream stage will be. vcm now takes its reference from a
+   second, half-size replica fed with 4 IB from vdd, and the buffer's output
+   stage is a PMOS common source from vdd with a sink from nbias. On the
+   same deck vcm's second harmonic fell from 780 to 0.4 uV at tt and from
+   4.9 mV to 0.7 uV at slow, and THD is -63.4, -60.7 and -65.2 dB at tt,
+   slow and fast (sign-off run). The conveyor now sets it (Z carries 0.37 to
+   0.58 mV of second harmonic). The fix costs 1.7 uA.
 
 Wide mirror copy in another model bin
    A single W = 8 um PMOS copied only 2.3 times its W = 2 um diode's current,
    not 4, because the two widths fall in different model bins, so the new
    replica ran at half density and vcm sat 27 mV below the EA's trip point.
-   Four repeated W = 2 um devices fixed it (0.525 V against 0.527 V at tt).
+   Four repeated W = 2 um devices fixed it (0.525 V against 0.527 V at tt, on
+   a prototype deck that was not kept).
 
 vcm output impedance at slow
    With a 14 pF Miller capacitor vcm's output impedance at 8 kHz was 14.8 to
@@ -186,7 +192,9 @@ Trim step out of reach
 A linear bank steps by Cu/Cfix at code 0 and spans at most 1 + 63 Cu/Cfix, so
 a step under 1 % caps the capacitance span at 1.63, while the kit's R C spread
 needs 1.70 in f0 after the fixed capacitance that does not follow the MIM
-corner. Three banks were run through the ``bank`` bench at tt, slow and fast:
+corner. Three banks were run through the ``bank`` bench at tt, slow and fast,
+each in a scratch copy of the project with the generator's unit size and fixed
+count changed and everything else as committed:
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +228,9 @@ Passband gain under mismatch
    that ratio by about 3 to 4 % sigma with the 3 um2 unit inverters (``core``,
    four samples at each corner), and the gain at 1 kHz spreads from -0.74 to
    +0.81 dB over eight samples at each corner (``trim``, sign-off run), against
-   0.3 dB. Nine times the input area brought the sigma to 3.2 % on the conveyor
-   alone, so area alone would need about a hundred times. A shared tail under
+   0.3 dB. On a prototype deck of the conveyor alone (not kept, tt, eight
+   samples) nine times the input area brought the sigma from 7.3 to 3.2 %, so
+   area alone would need about a hundred times. A shared tail under
    the two input inverters would make beta a matter of offset rather than gm
    ratio, and needs its own review. The own row ``gain_1k_mismatch`` keeps this
    open.
