@@ -15,7 +15,7 @@ Vinva vinva vinvacore 0
 Eya ya0 0 vcma 0 1
 Vya ya1 ya0 dc 0 ac 0
 Rya ya1 ya 10k
-Xcorea vdda 0 vinvacore xa ya za nbias ccii_core
+Xcorea vdda 0 vinvacore xa xa ya za nbias ccii_core
 Ixa 0 xa dc 0 ac 0
 Vixa xa xra 0
 XRx1a xra lpa 0 sky130_fd_pr__res_high_po W=1.41 L=3047 mult=1 m=1
@@ -29,7 +29,7 @@ XRza za vcma 0 sky130_fd_pr__res_high_po W=1.41 L=6101 mult=1 m=1
 Ezb vcmzb 0 vcmb 0 1
 Eyb yb0 0 vcmb 0 1
 Ryb yb0 yb 10k
-Xcoreb vdd 0 vinvb xb yb zb nbias ccii_core
+Xcoreb vdd 0 vinvb xb xb yb zb nbias ccii_core
 XRx1b xb lpb 0 sky130_fd_pr__res_high_po W=1.41 L=3047 mult=1 m=1
 XC1b lpb 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 XC1zb lpb vcmzb sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
@@ -42,7 +42,7 @@ XRzb zrb vcmzb 0 sky130_fd_pr__res_high_po W=1.41 L=6101 mult=1 m=1
 Eyc yc0 0 vcmc 0 1
 Vyc yc1 yc0 dc 0 ac 0
 Ryc yc1 yc 10k
-Xcorec vdd 0 vinvc xc yc zc nbias ccii_core
+Xcorec vdd 0 vinvc xc xc yc zc nbias ccii_core
 Vixc xc xrc 0
 XRx1c xrc lpc 0 sky130_fd_pr__res_high_po W=1.41 L=3047 mult=1 m=1
 XC1c lpc 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1

@@ -1,13 +1,13 @@
-"""THD for 400 mVpp out at 1 kHz at the trimmed code, with vin DC at vcm + 50 mV and vcm - 50 mV."""
+"""THD for 400 mVpp out at the trimmed code, with vin DC at vcm + 50 mV and vcm - 50 mV.
 
+The tone is 1 kHz unless a frequency in Hz is given, as in `thd.py 4000`.
+"""
+
+import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-import os  # noqa: E402
 
 from model.spectrum import thd_db  # noqa: E402
 from model.spice import Fixture  # noqa: E402
@@ -15,17 +15,28 @@ from model.trim import trim_fixture  # noqa: E402
 
 OFFSETS = (0.05, -0.05)
 PERIODS = 4
+OUTPUT_PEAK = 0.2
+
+frequency = float(sys.argv[1]) if len(sys.argv) > 1 else 1e3
+if not 100 <= frequency <= 20e3:
+    sys.exit(f"thd: {frequency:g} Hz is outside the audio band")
 
 with Fixture(os.environ.get("SIGNOFF_DIR", "build/thd"), extra=["vsource src vcm dc 0 ac 1 sin(0 0.2 1k)"]) as fixture:
     trimmed = trim_fixture(fixture)
+
+    # drive for 400 mVpp at lp, from the trimmed gain at the tone
+    peak_in = OUTPUT_PEAK / 10 ** (fixture.gain_db(frequency) / 20)
+    stop = 2e-3 + PERIODS / frequency
     results = []
     for offset in OFFSETS:
         # tighter tolerances keep the integrator's own distortion well under -54 dB
         # the offset goes into the sine itself, since a source's dc value does not reach a transient
-        data = fixture.table("v(lp)", f"alter @vsource[sin] = [ {offset} 0.2 1k ]", "option reltol=1e-4", "option vntol=1e-7",
-                             "tran 1u 6m 0 1u")
-        results.append(thd_db(data[:, 0], data[:, 1], 1e3, PERIODS))
+        step = min(1e-6, 1 / (100 * frequency))
+        data = fixture.table("v(lp)", f"alter @vsource[sin] = [ {offset} {peak_in:.6f} {frequency:g} ]",
+                             "option reltol=1e-4", "option vntol=1e-7", f"tran {step:g} {stop:g} 0 {step:g}")
+        results.append(thd_db(data[:, 0], data[:, 1], frequency, PERIODS))
         print(f"thd_offset_{'plus' if offset > 0 else 'minus'}_db = {results[-1]:.2f}")
 
 print(f"code = {trimmed['code']}")
+print(f"peak_in_v = {peak_in:.4f}")
 print(f"thd_db = {max(results):.2f}")

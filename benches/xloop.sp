@@ -11,9 +11,8 @@ Vyoffset yin yref dc 0
 Ry yin y 10k
 
 * conveyor, loop broken between the X output and the EA's x input
-Xea vdd 0 vinv xin y outp outn ccii_ea
-Xxs vdd 0 outp outn nbias x gp gn ccii_xstage
-Xzm vdd 0 gp gn z ccii_zmirror
+.include ../spice/ccii_core.spice
+Xcore vdd 0 vinv x xin y z nbias ccii_core
 Vinject xin x dc 0 ac 0
 Iinject 0 xin dc 0 ac 0
 

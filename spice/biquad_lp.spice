@@ -6,8 +6,8 @@
 xbias vdd vss nbias bias_gen
 xref vdd vss nbias vinv vcm inv_bias
 
-* conveyor
-xcore vdd vss vinv x vin z nbias ccii_core
+* conveyor, its X output and the EA's x input joined here
+xcore vdd vss vinv x x vin z nbias ccii_core
 
 * filter capacitors, one code for both
 xc1 vdd vss vcm lp vss trim0 trim1 trim2 trim3 trim4 trim5 trim_bank
