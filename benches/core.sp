@@ -8,6 +8,7 @@ Xbias vdd 0 nbias bias_gen
 Xinvbiasa vdd 0 nbias vinva vcma inv_bias
 Xinvbiasb vdd 0 nbias vinvb vcmb inv_bias
 Xinvbiasc vdd 0 nbias vinvc vcmc inv_bias
+Xinvbiasd vdd 0 nbias vinvd vcmd inv_bias
 
 * A: the filter around the core, for beta, Zx, the EA gain and the supply current
 Vsupa vdd vdda 0
@@ -51,9 +52,17 @@ Cloadc lpc 0 1p
 Vizc zc vcmc 0
 Hzc inz 0 Vizc 1
 
+* D: the X pair's drive in each direction, X loaded by a swept DC current
+Eyd yd0 0 vcmd 0 1
+Ryd yd0 yd 10k
+Xcored vdd 0 vinvd xd xd yd zd nbias ccii_core
+Ixd 0 xdm dc 0
+Vxdm xdm xd 0
+XRzd zd vcmd 0 sky130_fd_pr__res_high_po W=1.41 L=6101 mult=1 m=1
+
 .control
 set num_threads=1
-save xa ya xcorea.outp xcorea.outn zb vixa#branch vixc#branch vizc#branch vizb#branch vsupa#branch vinva#branch inz
+save xd yd vxdm#branch xa ya xcorea.outp xcorea.outn zb vixa#branch vixc#branch vizc#branch vizb#branch vsupa#branch vinva#branch inz
 
 * idle supply current of core A, through vdd and through vinv
 tran 1u 200u
@@ -138,6 +147,22 @@ if cz > 0
   set cz_pf = "$&cz_p"
 end
 
+* peak X current: the load at which x leaves y by 20 mV, sunk (into X) and sourced
+dc ixd -40u 40u 0.1u
+let xerr = v(xd) - v(yd)
+let x_sink = -1
+let x_source = -1
+meas dc x_sink find i(vxdm) when xerr=0.02 rise=1
+meas dc x_source find i(vxdm) when xerr=-0.02 rise=1
+if x_sink > 0
+  let x_sink_peak = x_sink*1e6
+  set x_sink_peak_ua = "$&x_sink_peak"
+end
+if x_source < 0
+  let x_source_peak = -x_source*1e6
+  set x_source_peak_ua = "$&x_source_peak"
+end
+
 * Z noise current into a short at 1 kHz
 alter izb acmag = 0
 alter vya acmag = 1
@@ -149,7 +174,7 @@ if length(onoise_spectrum) = 2
   set inz_pa = "$&inz"
 end
 
-if $?alpha_fig & $?beta_fig & $?zx_8k_ohm & $?rzo_ohm & $?cz_pf & $?ea_gain_db & $?inz_pa & $?idd_core_ua
+if $?alpha_fig & $?beta_fig & $?zx_8k_ohm & $?rzo_ohm & $?cz_pf & $?ea_gain_db & $?inz_pa & $?idd_core_ua & $?x_sink_peak_ua & $?x_source_peak_ua
   echo "alpha = $alpha_fig"
   echo "beta = $beta_fig"
   echo "zx_8k_ohm = $zx_8k_ohm"
@@ -158,6 +183,8 @@ if $?alpha_fig & $?beta_fig & $?zx_8k_ohm & $?rzo_ohm & $?cz_pf & $?ea_gain_db &
   echo "ea_gain_db = $ea_gain_db"
   echo "inz_pa = $inz_pa"
   echo "idd_core_ua = $idd_core_ua"
+  echo "x_sink_peak_ua = $x_sink_peak_ua"
+  echo "x_source_peak_ua = $x_source_peak_ua"
 else
   echo "core: a measurement failed, no figures printed"
 end

@@ -29,6 +29,7 @@ save x xin vinject#branch
 let pm_worst = 1e9
 let ugf_worst = 1e99
 let lg1k_worst = 1e9
+let lg4k_worst = 1e9
 let points = 0
 
 foreach offset 0 0.25 -0.25
@@ -55,13 +56,15 @@ foreach offset 0 0.25 -0.25
   let ugf = -1
   let ugf_deg = 1e9
   let lg1k = -1e9
+  let lg4k = -1e9
   meas ac ugf when loop_db=0 fall=1
   meas ac ugf_deg find loop_deg when loop_db=0 fall=1
   meas ac lg1k find loop_db at=1k
+  meas ac lg4k find loop_db at=4k
   if ugf > 0
     if ugf_deg < 1e8
       let pm = 180 + ugf_deg
-      echo offset $offset pm $&pm ugf $&ugf lg1k $&lg1k
+      echo offset $offset pm $&pm ugf $&ugf lg1k $&lg1k lg4k $&lg4k
       if pm < pm_worst
         let pm_worst = pm
       end
@@ -70,6 +73,9 @@ foreach offset 0 0.25 -0.25
       end
       if lg1k < lg1k_worst
         let lg1k_worst = lg1k
+      end
+      if lg4k < lg4k_worst
+        let lg4k_worst = lg4k
       end
       let points = points + 1
     end
@@ -80,6 +86,7 @@ if points = 3
   echo "pm_deg = $&pm_worst"
   echo "ugf_hz = $&ugf_worst"
   echo "loop_gain_1k_db = $&lg1k_worst"
+  echo "loop_gain_4k_db = $&lg4k_worst"
 else
   echo "xloop: a crossing was not found, no figures printed"
 end

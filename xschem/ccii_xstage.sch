@@ -4,16 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {X stage: PMOS gain stage, push-pull PMOS stage, class-AB X pair} -400 -300 0 0 0.4 0.4 {}
+T {X stage: PMOS gain stage, split inverter on vinv, class-AB X pair} -400 -300 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=inp}
-C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=inn}
-C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=nbias}
-C {devices/opin.sym} -400 0 0 0 {name=p6 lab=x}
-C {devices/opin.sym} -400 40 0 0 {name=p7 lab=gp}
-C {devices/opin.sym} -400 80 0 0 {name=p8 lab=gn}
-
+C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=vinv}
+C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=inp}
+C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=inn}
+C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=nbias}
+C {devices/opin.sym} -400 40 0 0 {name=p7 lab=x}
+C {devices/opin.sym} -400 80 0 0 {name=p8 lab=gp}
+C {devices/opin.sym} -400 120 0 0 {name=p9 lab=gn}
+T {vinv feeds only the split inverter's PMOS and its well} -400 180 0 0 0.2 0.2 {}
 T {tail bias} -20 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=pb}
@@ -25,172 +26,133 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l5 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 220 -30 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 30 2 0 {name=l8 sig_type=std_logic lab=pb}
-T {PMOS diode, 0.25 uA a
-unit; L = 2 keeps the tails'
-drop near 0.1 V at slow} -20 50 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPTA1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 420 -30 2 0 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 0 2 0 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 30 2 0 {name=l12 sig_type=std_logic lab=sa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPTA2 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 620 -30 2 0 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 0 2 0 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 30 2 0 {name=l16 sig_type=std_logic lab=sa}
-T {stage A tail, two units (0.5 uA)} 380 50 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPTB1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 820 -30 2 0 {name=l18 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 0 2 0 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 30 2 0 {name=l20 sig_type=std_logic lab=sb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPTB2 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l21 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1020 -30 2 0 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1020 0 2 0 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1020 30 2 0 {name=l24 sig_type=std_logic lab=sb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPTB3 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l25 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1220 -30 2 0 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 0 2 0 {name=l27 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 30 2 0 {name=l28 sig_type=std_logic lab=sb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MPTB4 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l29 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1420 -30 2 0 {name=l30 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 0 2 0 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 30 2 0 {name=l32 sig_type=std_logic lab=sb}
-T {stage B tail, four units (1 uA), so the X pair
-can swing to 0.4 uA peak} 780 50 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MPTR L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l33 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1620 -30 2 0 {name=l34 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1620 0 2 0 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1620 30 2 0 {name=l36 sig_type=std_logic lab=vr}
-T {one unit into MNR} 1580 50 0 0 0.2 0.2 {}
-
+T {PMOS diode, 0.25 uA a unit;
+L = 2 keeps the tail's drop
+near 0.1 V at slow} 180 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MPTA1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l9 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 420 -330 2 0 {name=l10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 -300 2 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 -270 2 0 {name=l12 sig_type=std_logic lab=sa}
+T {stage A tail, 2 units} 380 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MPTA2 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l13 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 620 -330 2 0 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -300 2 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -270 2 0 {name=l16 sig_type=std_logic lab=sa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNB1 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l37 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 20 570 2 0 {name=l38 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 600 2 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 630 2 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l17 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 20 570 2 0 {name=l18 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 600 2 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MNB2 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l41 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 220 570 2 0 {name=l42 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 220 600 2 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 630 2 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l21 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 220 570 2 0 {name=l22 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 220 600 2 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 630 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {two nbias units, the bias
-block's own size (0.5 uA)} -20 650 0 0 0.2 0.2 {}
-
+block's own size (0.5 uA)} 180 650 0 0 0.2 0.2 {}
 T {stage A} 380 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MPA1 L=1 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l45 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 420 270 2 0 {name=l46 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 420 300 2 0 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 330 2 0 {name=l48 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l25 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 420 270 2 0 {name=l26 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 420 300 2 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 330 2 0 {name=l28 sig_type=std_logic lab=ma}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MPA2 L=1 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l49 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 620 270 2 0 {name=l50 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 620 300 2 0 {name=l51 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 330 2 0 {name=l52 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l29 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 620 270 2 0 {name=l30 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 620 300 2 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 330 2 0 {name=l32 sig_type=std_logic lab=v1}
 T {PMOS pair for inputs near 0.5 V. W = 12 lowers
 Vsg so the tail keeps its headroom with Y at
-vcm - 0.25 V at slow, where W = 4 left none} 380 350 0 0 0.2 0.2 {}
-
+vcm - 0.25 V at slow, where W = 4 left none} 580 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MNA1 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l53 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 420 570 2 0 {name=l54 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 420 600 2 0 {name=l55 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 630 2 0 {name=l56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l33 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 420 570 2 0 {name=l34 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 420 600 2 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 630 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MNA2 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l57 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 620 570 2 0 {name=l58 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 620 600 2 0 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 630 2 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l37 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 620 570 2 0 {name=l38 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 620 600 2 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 630 2 0 {name=l40 sig_type=std_logic lab=vss}
 T {mirror load, L = 4 for output
-resistance at v1 (the gain node)} 380 650 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MNR L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l61 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 820 570 2 0 {name=l62 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 820 600 2 0 {name=l63 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 630 2 0 {name=l64 sig_type=std_logic lab=vss}
-T {replica of MNA1's level as stage B's
-reference. Taking ma itself there fed
-the signal past v1 and flattened
-the loop gain above 100 kHz} 780 650 0 0 0.2 0.2 {}
-
+resistance at v1 (the gain node)} 580 650 0 0 0.2 0.2 {}
+T {compensation} 380 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R1 W=1.41 L=80.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 870 2 0 {name=l41 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 400 930 2 0 {name=l42 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {46 kohm puts the lead zero near 170 kHz, below
+the X node's own pole (Rx1 with about 0.3 pF)} 440 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C1 W=85.0 L=85.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1070 2 0 {name=l44 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 400 1130 2 0 {name=l45 sig_type=std_logic lab=vss}
+T {half of the dominant-pole capacitance at v1} 440 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=C2 W=85.0 L=85.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1270 2 0 {name=l46 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 400 1330 2 0 {name=l47 sig_type=std_logic lab=vinv}
+T {the other half to vinv: v1 then moves half as much as vinv,
+so MBN and MBP see equal and opposite drive and the EA's
+ripple on vinv cancels at X instead of bypassing stage A} 440 1280 0 0 0.2 0.2 {}
 T {stage B} 780 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MPS1 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l65 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 820 270 2 0 {name=l66 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 820 300 2 0 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 330 2 0 {name=l68 sig_type=std_logic lab=db}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MPS2 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l69 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 1020 270 2 0 {name=l70 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 1020 300 2 0 {name=l71 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1020 330 2 0 {name=l72 sig_type=std_logic lab=gn}
-T {push-pull pair; W = 4, since a wider
-pair raised the gain at fast and
-cost phase margin} 780 350 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MNDB L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l73 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1020 570 2 0 {name=l74 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1020 600 2 0 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 630 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MNCB L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l77 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1220 570 2 0 {name=l78 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1220 600 2 0 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 630 2 0 {name=l80 sig_type=std_logic lab=vss}
-T {1:1 turn-around, kept small:
-the loop removes its offset and
-a small db keeps that pole high} 980 650 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=MNDN L=5 W=50 nf=1 mult=1 ad=14.5 pd=100.58 as=14.5 ps=100.58 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l81 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 1420 570 2 0 {name=l82 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 1420 600 2 0 {name=l83 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 630 2 0 {name=l84 sig_type=std_logic lab=vss}
-T {2.5 x MNX: 0.5 uA here
-sets 0.2 uA in the X pair} 1380 650 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=MPDP L=5 W=50 nf=1 mult=1 ad=14.5 pd=100.58 as=14.5 ps=100.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l85 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1420 270 2 0 {name=l86 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 300 2 0 {name=l87 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 330 2 0 {name=l88 sig_type=std_logic lab=gp}
-T {2.5 x MPX} 1380 350 0 0 0.2 0.2 {}
-
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MBP L=4 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l48 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 820 270 2 0 {name=l49 sig_type=std_logic lab=vinv}
+C {devices/lab_pin.sym} 820 300 2 0 {name=l50 sig_type=std_logic lab=vinv}
+C {devices/lab_pin.sym} 820 330 2 0 {name=l51 sig_type=std_logic lab=gn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MBN L=4 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l52 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 820 570 2 0 {name=l53 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 820 600 2 0 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 630 2 0 {name=l55 sig_type=std_logic lab=vss}
+T {a quarter of the EA's unit inverter at L = 4:
+at its trip point it carries about 0.45 uA at tt,
+and either side grows without limit off it} 780 650 0 0 0.2 0.2 {}
+T {gp diode, three X-pair units} 980 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MPDP1 L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l56 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1020 270 2 0 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 300 2 0 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 330 2 0 {name=l59 sig_type=std_logic lab=gp}
+T {3 x MPX: sets the X pair at a third
+of stage B's current} 980 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MNDN1 L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l60 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1020 570 2 0 {name=l61 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1020 600 2 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 630 2 0 {name=l63 sig_type=std_logic lab=vss}
+T {3 x MNX} 980 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MPDP2 L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l64 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1220 270 2 0 {name=l65 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 300 2 0 {name=l66 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 330 2 0 {name=l67 sig_type=std_logic lab=gp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MNDN2 L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l68 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1220 570 2 0 {name=l69 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1220 600 2 0 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 630 2 0 {name=l71 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=MPDP3 L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l72 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1420 270 2 0 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 300 2 0 {name=l74 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 330 2 0 {name=l75 sig_type=std_logic lab=gp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=MNDN3 L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l76 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1420 570 2 0 {name=l77 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1420 600 2 0 {name=l78 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 630 2 0 {name=l79 sig_type=std_logic lab=vss}
 T {X pair} 1580 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 300 0 0 {name=MPX L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l89 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1620 270 2 0 {name=l90 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1620 300 2 0 {name=l91 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1620 330 2 0 {name=l92 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l80 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1620 270 2 0 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 300 2 0 {name=l82 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 330 2 0 {name=l83 sig_type=std_logic lab=x}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MNX L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l93 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 1620 570 2 0 {name=l94 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1620 600 2 0 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 630 2 0 {name=l96 sig_type=std_logic lab=vss}
-T {100 um2 at L = 5, the same as the Z mirror's
-copies; 0.2 uA quiescent. L = 10 matched alpha
-better but cost 7 degrees of phase margin} 1580 650 0 0 0.2 0.2 {}
-
-T {compensation} 380 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R1 W=1.41 L=83.8 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 870 2 0 {name=l97 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 400 930 2 0 {name=l98 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {20 kohm puts a lead zero near 440 kHz,
-which holds the margin at vcm + 0.25 V} 440 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C1 W=95 L=95 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1070 2 0 {name=l100 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 400 1130 2 0 {name=l101 sig_type=std_logic lab=vss}
-T {18 pF dominant pole at v1. Miller from x
-failed: the output stage's gain into Rx1
-is only about 4, too little to split poles} 440 1080 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l84 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1620 570 2 0 {name=l85 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1620 600 2 0 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 630 2 0 {name=l87 sig_type=std_logic lab=vss}
+T {100 um2 at L = 5, the unit of every device
+that reaches Z; 0.1 to 0.2 uA quiescent} 1580 650 0 0 0.2 0.2 {}

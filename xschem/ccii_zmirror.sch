@@ -27,15 +27,14 @@ C {devices/lab_pin.sym} 20 330 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {128 um2 at L = 16 for rzo
 and for noise at 0.2 uA} -20 350 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=MNZ L=16 W=7.7 nf=1 mult=1 ad=2.233 pd=15.98 as=2.233 ps=15.98 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=MNZ L=16 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l9 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 220 270 2 0 {name=l10 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 220 300 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 330 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {W = 7.7, not 8: every leg from X to Z
-runs at a higher drain voltage than
-the one it copies, which left alpha
-3 to 4 % high with equal sizes} 180 350 0 0 0.2 0.2 {}
+T {equal to MNDZ, one unit each; alpha
+reads 2 to 4 % high from the legs'
+unequal drain voltages} 180 350 0 0 0.2 0.2 {}
 
 T {NMOS copy into the PMOS mirror} 480 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=MNCZ L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=nfet_01v8_lvt spiceprefix=X}
@@ -52,7 +51,7 @@ C {devices/lab_pin.sym} 520 0 2 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 30 2 0 {name=l20 sig_type=std_logic lab=dp}
 T {as MNDZ} 480 50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MPZ L=16 W=7.7 nf=1 mult=1 ad=2.233 pd=15.98 as=2.233 ps=15.98 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MPZ L=16 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l21 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 720 -30 2 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 0 2 0 {name=l23 sig_type=std_logic lab=vdd}

@@ -175,16 +175,18 @@ T {About 3.2 pF. Sets the dominant pole of the
 vinv loop at pass_gate, 70 kHz crossover at tt.
 Tied to vdd so the pass gate follows supply steps} 680 -700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C_rail
-W=60
-L=60
+W=125
+L=125
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l31 lab=vinv}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l32 lab=vss}
-T {About 7.2 pF. Holds vinv above the loop
+T {About 31 pF. Holds vinv above the loop
 crossover, where the EA's supply current
-moves with the signal} 980 -40 0 0 0.25 0.25 {}
+moves with the signal. At 7.2 pF the rail's
+impedance peaked near 1 MHz and took the
+conveyor's margin at fast, vcm + 0.25 V} 980 -40 0 0 0.25 0.25 {}
 T {Reference replica} -160 480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=M_feed_sink
 W=2
