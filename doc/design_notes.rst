@@ -205,19 +205,23 @@ count changed and everything else as committed:
      - Smallest span (slow)
    * - 1
      - 77 fixed units of 9.4 um (Cu/Cfix 1.30 %), the present design
-     - 1.219 %
-     - 1.752
+     - 1.221 %
+     - 1.750
    * - 2
      - 100 fixed units of 8.23 um (Cu/Cfix 1.00 %)
      - 0.951 %
-     - 1.578
+     - 1.579
    * - 3
      - 88 fixed units of 8.79 um (Cu/Cfix 1.14 %)
-     - 1.075 %
-     - 1.656
+     - 1.074 %
+     - 1.657
 
 Only the first holds the span and f0 rows, so it stays, and ``trim_step``
-stays listed as unmet at 1.219 %.
+stays listed as unmet at 1.221 %. The fitted span stays 3 to 4 % under the
+capacitance ratio 1 + 63 Cu/Cfix in every attempt, so holding 1.70 takes
+Cu/Cfix near 1.2 %. Each attempt has its own record, named in the
+``trim_step`` row, with the bank's figures at every corner and the commands
+that made them.
 
 Known limitations
 -----------------
