@@ -2,10 +2,11 @@
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+JOBS ?= 2
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test response clean
+.PHONY: all netlists requirements test response clean
 
 all: netlists
 
@@ -18,13 +19,19 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlists
+# matplotlib wants a writable config folder, which an empty HOME may not give
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
+requirements:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: netlists requirements
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/biquad.toml
 
 # the filter at tt, trimmed, and its response plot
-response: netlists
-	signoff sim signoff/biquad.toml response function --corner tt
+response: netlists requirements
+	signoff sim signoff/biquad.toml response function --corner tt -j $(JOBS)
 	$(PYTHON) doc/plot_response.py build/signoff/biquad.sim.response+function/spec/response/tt/response.txt doc/response_tt.png
 
 clean:
