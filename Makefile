@@ -6,7 +6,7 @@ JOBS ?= 2
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists requirements test response clean
+.PHONY: all netlists requirements test response crossings clean
 
 all: netlists
 
@@ -33,6 +33,14 @@ test: netlists requirements
 response: netlists requirements
 	signoff sim signoff/biquad.toml response function --corner tt -j $(JOBS)
 	$(PYTHON) doc/plot_response.py build/signoff/biquad.sim.response+function/spec/response/tt/response.txt doc/response_tt.png
+
+# each block's shortest bench at the crossings of the corners' ranges, nominal sample, outside CI
+CROSSINGS := slow_1v4,fast_1v2,ss_passives_low,ff_passives_high
+crossings: netlists
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml startup xloop vcmloop vinvloop trim --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings/runs > build/crossings/figures.txt 2>&1; \
+	  status=$$?; cat build/crossings/figures.txt; exit $$status
 
 clean:
 	rm -rf build

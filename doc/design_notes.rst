@@ -223,6 +223,195 @@ Cu/Cfix near 1.2 %. Each attempt has its own record, named in the
 ``trim_step`` row, with the bank's figures at every corner and the commands
 that made them.
 
+Crossings
+---------
+
+The sign-off corners pair slow transistors with a low supply, cold and high
+passives, and fast ones with the opposite. ``make crossings`` runs each
+block's shortest bench once at four crossings of those ranges, with no
+mismatch, to show that no block depends on the pairing. It is not part of CI.
+Its configuration, ``benches/crossings.toml``, includes the sign-off
+configuration and adds the four corners below. The loop rows and the trim rows
+of sign-off carry mismatch samples, which ``--samples 0`` leaves out, so the
+configuration gives the three loops, the held f0 and Q nominal rows of their
+own with the specification's limits. Every printed figure goes to
+``build/crossings/figures.txt``, and each run's deck and log to
+``build/crossings/runs/``. The command fails while any row misses at a
+crossing, as it does now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Resistors and capacitors
+     - vdd
+     - Temperature
+   * - slow_1v4
+     - ss
+     - high
+     - 1.4 V
+     - 0 C
+   * - fast_1v2
+     - ff
+     - low
+     - 1.2 V
+     - 70 C
+   * - ss_passives_low
+     - ss
+     - low
+     - 1.2 V
+     - 0 C
+   * - ff_passives_high
+     - ff
+     - high
+     - 1.4 V
+     - 70 C
+
+The figures below are from one run of ``make crossings`` (schematic, nominal
+sample), copied from ``figures.txt``. The X loop gives the worst of Y at vcm
+and vcm +/- 0.25 V, and the vcm buffer the worst of its four pin loads. The
+trim bench trims at 27 C and 1.3 V with 1 pF on lp, then holds the code at the
+crossing's supply and temperature. The unloaded rows come from the own row
+``f0_trimmed_unloaded``, which trims and measures at 27 C with no load at 1.2
+and 1.4 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_1v4
+     - fast_1v2
+     - ss_passives_low
+     - ff_passives_high
+   * - X loop phase margin (degrees)
+     - 50 at least
+     - 83.95
+     - 78.27
+     - 81.46
+     - 81.42
+   * - X loop unity-gain frequency (kHz)
+     -
+     - 99.6
+     - 205.9
+     - 112.0
+     - 157.2
+   * - X loop gain at 1 kHz (dB)
+     -
+     - 49.81
+     - 56.33
+     - 53.75
+     - 51.80
+   * - vcm buffer phase margin (degrees)
+     - 50 at least
+     - 72.35
+     - 69.21
+     - 68.09
+     - 73.82
+   * - vcm output impedance at 8 kHz (kohm)
+     -
+     - 4.29
+     - 2.33
+     - 2.17
+     - 4.75
+   * - vinv follower phase margin (degrees)
+     - 50 at least
+     - 90.28
+     - 88.16
+     - 180 (no crossover)
+     - 86.74
+   * - Start-up, 1 us ramp (us)
+     - 200 at most
+     - 17.07
+     - 12.93
+     - 2.70
+     - 31.40
+   * - Start-up, 1 ms ramp (us)
+     - 200 at most
+     - 4.88
+     - 0
+     - 12.88
+     - 0
+   * - Bias unit current after start-up (uA)
+     - 0.15 to 0.40
+     - 0.2034
+     - 0.3264
+     - 0.2669
+     - 0.2458
+   * - vcm after start-up (V)
+     - 0.40 to 0.65
+     - 0.5526
+     - 0.4939
+     - 0.5377
+     - 0.4796
+   * - f0 at code 27, 27 C and 1.3 V (Hz)
+     -
+     - 6198.0
+     - 10508
+     - 10644
+     - 6123.9
+   * - Trimmed code
+     -
+     - 2
+     - 61
+     - 63
+     - 1
+   * - f0 at the trimmed code, 27 C and 1.3 V (Hz)
+     -
+     - 8012.9
+     - 8025.6
+     - 8041.4
+     - 8036.0
+   * - f0 held at the crossing (Hz)
+     - 7360 to 8640
+     - 8123.4
+     - 7815.1
+     - 8099.9
+     - 7859.9
+   * - Q at the crossing
+     - 0.639 to 0.781
+     - 0.7252
+     - 0.6949
+     - 0.7094
+     - 0.7101
+   * - Gain at 1 kHz at the crossing (dB)
+     - -0.3 to 0.3
+     - -0.0057
+     - -0.0187
+     - -0.0149
+     - -0.0163
+   * - Trimmed code with no load
+     -
+     - 4
+     - 63
+     - 63
+     - 4
+   * - f0 with no load, 27 C, 1.2 and 1.4 V (Hz)
+     - 7840 to 8160
+     - 8011.7, 8054.2
+     - 8065.5, 8088.5
+     - 8184.8, 8220.8 (missed)
+     - 7952.5, 7974.7
+
+The bias current and vcm are the same after either ramp. Every bench ran and
+printed its figures at every crossing. The vinv follower has no crossover at ss
+with 0 C and 1.2 V (its loop gain is -42 to -50 dB), exactly as at slow,
+because vinv is in dropout there and follows vdd. The bench then reads 180
+degrees.
+
+Every row holds except the unloaded trim at ss with res and cap low, where the
+bank runs out. That crossing has the highest f0 of all at a given code
+(10644 Hz at code 27, against 10508 Hz at fast). The ss corner draws the poly
+wider, which lowers R by about 0.8 % on top of res low and accounts for most
+of the 1.3 % between the two. With 1 pF on lp the trim ends at code 63 with
+8041 Hz. With no load it ends there at 8207 Hz, so f0 reads 8184.8 and 8220.8
+Hz at 1.2 and 1.4 V against 8160 Hz. ff with res and cap high is the other end
+of the spread (code 1 with the load, code 4 without). Over the crossings the
+R C spread is 1.74 at code 27, against a fitted bank span of 1.75 to 1.76, so
+the bank has no room left for the 0 to 1 pF load range at that end. The case
+is listed as open.
+
 Known limitations
 -----------------
 
