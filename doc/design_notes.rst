@@ -268,11 +268,11 @@ crossing, as it does now.
      - 1.4 V
      - 70 C
 
-The figures below are from one run of ``make crossings`` (schematic, nominal
-sample), copied from ``figures.txt``. The X loop gives the worst of Y at vcm
-and vcm +/- 0.25 V, and the vcm buffer the worst of its four pin loads. The
-trim bench trims at 27 C and 1.3 V with 1 pF on lp, then holds the code at the
-crossing's supply and temperature. The unloaded rows come from the own row
+The figures below are from one run of ``make crossings`` on commit 43d0abb
+(schematic, nominal sample), copied from ``figures.txt``. The X loop gives the
+worst of Y at vcm and vcm +/- 0.25 V, and the vcm buffer the worst of its four
+pin loads. The trim bench trims at 27 C and 1.3 V with 1 pF on lp, then holds
+the code at the crossing's supply and temperature. The unloaded rows come from the own row
 ``f0_trimmed_unloaded``, which trims and measures at 27 C with no load at 1.2
 and 1.4 V.
 
@@ -396,7 +396,7 @@ and 1.4 V.
 
 The bias current and vcm are the same after either ramp. Every bench ran and
 printed its figures at every crossing. The vinv follower has no crossover at ss
-with 0 C and 1.2 V (its loop gain is -42 to -50 dB), exactly as at slow,
+with 0 C and 1.2 V (its loop gain is -42 to -50 dB), as at slow,
 because vinv is in dropout there and follows vdd. The bench then reads 180
 degrees.
 
