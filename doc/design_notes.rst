@@ -33,12 +33,12 @@ X pair current
    architecture's 0.5 uA, but full scale at f0 needs about 0.35 uA.
 
 Error amplifier current
-   inv_bias regulates vinv so that the replica unit inverter carries 8 IB (2
-   uA at tt). The error amplifier holds 9.2 units (Inv1 and Inv2 one each,
-   Inv4 and Inv5 two each, Inv3 and Inv6 1.6 each), so it draws 18.8 uA at
-   tt instead of the 12 uA of the block table, and inv_bias draws 6.7 uA
-   instead of 4 uA after the fix for vcm below. The macro still draws 30.9
-   uA at tt against 40 uA (``supply``, tt).
+   inv_bias regulates vinv so that its rail replica, four of the EA's unit
+   inverters, carries 8 IB (about 2 uA at tt). The error amplifier holds 46 units
+   (Inv1 and Inv2 five each, Inv4 and Inv5 ten each, Inv3 and Inv6 eight each),
+   so it draws 18 to 24 uA at tt over eight samples (``core``) instead of the
+   12 uA of the block table. The macro draws 32.2 uA at tt against 40 uA
+   (``supply``, tt).
 
 Loop targets
    The architecture (Headroom and the X loop) sized the X loop at slow for
@@ -186,6 +186,96 @@ THD offsets read the same
    transient never sees, so both offsets gave -47.76 dB. The offset now goes
    into the sine itself.
 
+Error amplifier under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The EA has no tail, so the loop balances the outputs of Inv1 and Inv2, and the
+signal reaches both as common mode. Over the 400 mVpp swing each input inverter
+hands its current from the PMOS to the NMOS, so the offset that the loop must
+hold between x and y moves from the PMOS threshold mismatch to the NMOS one in
+every cycle. That moving offset is the gain error and the distortion. Two more
+shares add to it: the Nauta load's own mismatch, referred through the input gm,
+and the X stage's input offset divided by the EA gain, which itself moves from
+about 2 to 5 over the swing.
+
+We split the shares on a scratch deck (the core with its filter load, Y driven
+at 1 kHz and 200 mV peak with 50 mV of either offset, THD of x, the first
+circuit, eight seeds at tt and slow). Mismatch was turned off group by group by
+raising each device's mult, which only scales the kit's mismatch term. With
+every device mismatched the worst THD was -34.2 dB at tt and -33.2 dB at slow.
+Without the EA's mismatch it was -47.5 and -45.2 dB, and without the EA's or the
+X stage's, -64.3 and -58.4 dB. The input inverters and the load gave about the
+same share. With the EA matched, raising the cross-coupled ratio from 0.8 to 0.9
+moved the X stage's share from -45.2 to -50.4 dB at slow, because the EA gain
+doubled.
+
+Every attempt rebuilt the EA from one repeated unit inverter typed out by
+``xschem/gen_ccii_ea.py``, with the PMOS at twice the NMOS area. That split
+gives the least offset for the area, since the kit's threshold slopes are 5.5
+mV um (nfet_01v8_lvt) and 10.9 mV um (pfet_01v8_lvt) in the models that sign-off
+uses. The rail replica in inv_bias became four units, its vcm reference two,
+and the sense device one unit NMOS with a 1:2 mirror, so the replica still runs
+at 8 IB and vcm stays at the EA's trip point.
+
+Each attempt was run in a scratch copy of the project with the commands below,
+on the default seeds, schematic. THD is ``signoff sim signoff/biquad.toml thd
+--samples 4 --corner tt,slow,fast -j 3``, and the gain is from ``signoff sim
+signoff/biquad.toml trim --samples 8 --corner C -j 3`` (the same samples come
+from one ``signoff sim signoff/biquad.toml trim thd --corner tt,slow,fast -j 3``
+run). The phase margin is ``xloop`` with four samples at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - EA
+     - Worst THD, tt / slow / fast
+     - Gain at 1 kHz, tt / slow / fast
+     - Other rows
+   * - first circuit
+     - one input unit of 3 um2 (NMOS) and 6 um2 (PMOS) at L = 1, load 2 and 1.6 units
+     - -35 to -53 dB over eight samples
+     - -0.74 to +0.81 dB
+     - the other rows met
+   * - 1
+     - quarter units at L = 3 (NMOS 2.25 um, PMOS 4.5 um), input 4, diode 10, cross 8;
+       81 um2 per input inverter
+     - -47.67 / -46.56 / -49.16 dB
+     - -0.240 to +0.211 / -0.165 to +0.279 / -0.237 to +0.172 dB
+     - pm 42.8 degrees at fast (missed), q 0.7809 at slow
+   * - 2
+     - the units of attempt 1 at L = 2 (NMOS 1.5 um, PMOS 3 um); 36 um2 per input inverter
+     - -43.48 / -42.86 / -45.14 dB
+     - -0.294 to +0.334 / -0.291 to +0.456 / -0.271 to +0.273 dB
+     - q 0.7823 at slow (missed), pm 58.7 degrees
+   * - 3
+     - fifth units at L = 2 (NMOS 1.2 um, PMOS 2.4 um), input 5, diode 10, cross 8,
+       the first circuit's ratios; 36 um2 per input inverter
+     - -38.40 / -37.66 / -41.09 dB
+     - -0.383 to +0.534 / -0.390 to +0.560 / -0.324 to +0.427 dB
+     - every row met, pm 58.6 degrees
+
+Attempt 1 met the gain row at every corner and gained about 12 dB of THD, but
+its 81 um2 input inverter put 0.30 to 0.39 pF on X (tt and slow, Y at vcm and
+vcm +/- 0.25 V), which with Rx1 sets a pole near 0.5 MHz and took the X loop to
+42.8 to 44.1 degrees at fast. The X stage's compensation could not change here,
+so the input area is capped by the phase margin well before the 0.5 pF limit
+(on a scratch copy, 56 um2 gave 50.5 degrees). Attempt 2 kept the margin but
+lowered the EA gain to about 2 (4 input units against a differential load of 2),
+so the closed-loop X impedance rose at slow and Q reached 0.7823 on sample 2.
+Raising the ratio to 0.9 instead (scratch copy, xloop only) gave 43.0 degrees at
+fast. Attempt 3 restored the first circuit's ratios of 1 : 2 : 1.6 in fifth
+units.
+
+Attempt 3 is kept, because it is the only one that holds every row met before
+(pm 58.6 to 80.1 degrees, q 0.688 to 0.762, idd 32.2 uA, noise 39.3 to 47.7
+uVrms with 39.3 uVrms at slow), with 0.14 to 0.16 pF on X at slow and 0.13 to
+0.17 pF at tt. Its figures differ from attempts 1 and 2 partly by the draw,
+since each netlist of a different device count draws other thresholds for the
+same seed. Both rows stay open. Closing them takes more input area than the X
+loop's margin allows with the present X stage, or a larger EA gain against the
+X stage's offset, which the same margin also limits.
+
 Trim step out of reach
 ----------------------
 
@@ -222,18 +312,14 @@ stays listed as unmet at 1.219 %.
 Known limitations
 -----------------
 
-Passband gain under mismatch
+Passband gain and THD under mismatch
    The error amplifier has no tail, so the loop forces Inv1 and Inv2 to the
-   same output and beta is the ratio of their transconductances. Mismatch moves
-   that ratio by about 3 to 4 % sigma with the 3 um2 unit inverters (``core``,
-   four samples at each corner), and the gain at 1 kHz spreads from -0.74 to
-   +0.81 dB over eight samples at each corner (``trim``, sign-off run), against
-   0.3 dB. On a prototype deck of the conveyor alone (not kept, tt, eight
-   samples) nine times the input area brought the sigma from 7.3 to 3.2 %, so
-   area alone would need about a hundred times. A shared tail under
-   the two input inverters would make beta a matter of offset rather than gm
-   ratio, and needs its own review. The own row ``gain_1k_mismatch`` keeps this
-   open.
+   same output and beta follows the ratio of their transconductances. The kept
+   EA spreads the gain at 1 kHz by -0.390 to +0.560 dB over eight samples and
+   gives THD of -53.5 to -37.7 dB over four (``trim`` and ``thd``, every
+   corner), against 0.3 dB and -54 dB. The own rows ``gain_1k_mismatch`` and
+   ``thd_mismatch`` stay open. Error amplifier under mismatch (above) records
+   the three attempts.
 
 Alpha at slow under mismatch
    alpha is 0.950 to 0.975 over four samples at slow (``core``), against the

@@ -10,17 +10,17 @@ C {devices/ipin.sym} -400 -320 0 0 {name=p_nbias lab=nbias}
 C {devices/opin.sym} -400 -280 0 0 {name=p_vinv lab=vinv}
 C {devices/opin.sym} -400 -240 0 0 {name=p_vcm lab=vcm}
 T {Rail replica} -160 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M_replica_p
-W=6
-L=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M_replica_p_0
+W=2.4
+L=2
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.048
-nrs=0.048
+ad=0.696
+pd=5.38
+as=0.696
+ps=5.38
+nrd=0.1208
+nrs=0.1208
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -29,18 +29,75 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vinv}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l2 lab=rail_trip}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 lab=rail_trip}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vinv}
-T {Same as the EA's input PMOS} 60 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M_replica_n
-W=3
-L=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -50 -300 0 0 {name=M_replica_p_1
+W=2.4
+L=2
 nf=1
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
-nrd=0.097
-nrs=0.097
+ad=0.696
+pd=5.38
+as=0.696
+ps=5.38
+nrd=0.1208
+nrs=0.1208
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -30 -330 0 1 {name=l301 lab=vinv}
+C {devices/lab_pin.sym} -30 -270 0 1 {name=l302 lab=rail_trip}
+C {devices/lab_pin.sym} -70 -300 0 0 {name=l303 lab=rail_trip}
+C {devices/lab_pin.sym} -30 -300 0 1 {name=l304 lab=vinv}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -300 0 0 {name=M_replica_p_2
+W=2.4
+L=2
+nf=1
+mult=1
+ad=0.696
+pd=5.38
+as=0.696
+ps=5.38
+nrd=0.1208
+nrs=0.1208
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 -330 0 1 {name=l305 lab=vinv}
+C {devices/lab_pin.sym} -80 -270 0 1 {name=l306 lab=rail_trip}
+C {devices/lab_pin.sym} -120 -300 0 0 {name=l307 lab=rail_trip}
+C {devices/lab_pin.sym} -80 -300 0 1 {name=l308 lab=vinv}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -300 0 0 {name=M_replica_p_3
+W=2.4
+L=2
+nf=1
+mult=1
+ad=0.696
+pd=5.38
+as=0.696
+ps=5.38
+nrd=0.1208
+nrs=0.1208
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -130 -330 0 1 {name=l309 lab=vinv}
+C {devices/lab_pin.sym} -130 -270 0 1 {name=l310 lab=rail_trip}
+C {devices/lab_pin.sym} -170 -300 0 0 {name=l311 lab=rail_trip}
+C {devices/lab_pin.sym} -130 -300 0 1 {name=l312 lab=vinv}
+T {Four of the EA's unit PMOS} 60 -360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M_replica_n_0
+W=1.2
+L=2
+nf=1
+mult=1
+ad=0.348
+pd=2.98
+as=0.348
+ps=2.98
+nrd=0.2417
+nrs=0.2417
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -49,23 +106,79 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=rail_trip}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=rail_trip}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
-T {Same sizes as the EA's input inverter,
-so the loop below sets each EA inverter
-to the replica current (2 uA at tt).
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 0 0 0 {name=M_replica_n_1
+W=1.2
+L=2
+nf=1
+mult=1
+ad=0.348
+pd=2.98
+as=0.348
+ps=2.98
+nrd=0.2417
+nrs=0.2417
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -30 -30 0 1 {name=l313 lab=rail_trip}
+C {devices/lab_pin.sym} -70 0 0 0 {name=l314 lab=rail_trip}
+C {devices/lab_pin.sym} -30 30 0 1 {name=l315 lab=vss}
+C {devices/lab_pin.sym} -30 0 0 1 {name=l316 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=M_replica_n_2
+W=1.2
+L=2
+nf=1
+mult=1
+ad=0.348
+pd=2.98
+as=0.348
+ps=2.98
+nrd=0.2417
+nrs=0.2417
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 -30 0 1 {name=l317 lab=rail_trip}
+C {devices/lab_pin.sym} -120 0 0 0 {name=l318 lab=rail_trip}
+C {devices/lab_pin.sym} -80 30 0 1 {name=l319 lab=vss}
+C {devices/lab_pin.sym} -80 0 0 1 {name=l320 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -150 0 0 0 {name=M_replica_n_3
+W=1.2
+L=2
+nf=1
+mult=1
+ad=0.348
+pd=2.98
+as=0.348
+ps=2.98
+nrd=0.2417
+nrs=0.2417
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -130 -30 0 1 {name=l321 lab=rail_trip}
+C {devices/lab_pin.sym} -170 0 0 0 {name=l322 lab=rail_trip}
+C {devices/lab_pin.sym} -130 30 0 1 {name=l323 lab=vss}
+C {devices/lab_pin.sym} -130 0 0 1 {name=l324 lab=vss}
+T {Four EA units carrying 8 IB, so the loop
+below sets every EA unit to 2 IB (0.5 uA at tt).
 Its trip node moves with vinv, so it only
 senses current and never sets vcm} -250 60 0 0 0.25 0.25 {}
 T {Replica current sense} 300 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M_sense
-W=0.5
-L=1
+W=1.2
+L=2
 nf=1
 mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd=0.58
-nrs=0.58
+ad=0.348
+pd=2.98
+as=0.348
+ps=2.98
+nrd=0.2417
+nrs=0.2417
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -74,20 +187,19 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 lab=sense}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l10 lab=rail_trip}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l12 lab=vss}
-T {Copies about a fifth of the replica current.
-The narrow channel makes it stronger than
-W/6, which M_sense_mirror takes up} 200 60 0 0 0.25 0.25 {}
+T {One EA unit NMOS, so it copies a quarter
+of the replica current at the same density} 200 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M_sense_diode
-W=4
+W=2
 L=4
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725
-nrs=0.0725
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -96,18 +208,37 @@ C {devices/lab_pin.sym} 320 -330 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l14 lab=sense}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l15 lab=sense}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l16 lab=vdd}
-T {Diode of the 2.3/4 sense mirror} 200 -380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M_sense_mirror
-W=2.3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M_sense_diode_2
+W=2
 L=4
 nf=1
 mult=1
-ad=0.667
-pd=5.18
-as=0.667
-ps=5.18
-nrd=0.126
-nrs=0.126
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l401 lab=vdd}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l402 lab=sense}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l403 lab=sense}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l404 lab=vdd}
+T {Two W = 2 diodes of the 1:2 sense mirror} 200 -380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M_sense_mirror
+W=2
+L=4
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -116,9 +247,10 @@ C {devices/lab_pin.sym} 620 -330 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l18 lab=pass_gate}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l19 lab=sense}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l20 lab=vdd}
-T {Ratio 2.3/4 sets the replica current
-to 8 IB (2 uA at tt) when it balances
-M_reference. L=4 on both for gain at pass_gate} 520 -440 0 0 0.25 0.25 {}
+T {Half the sense current balances M_reference,
+so the replica settles at 4 x 2 IB = 8 IB.
+Repeated W = 2 devices keep one model bin.
+L=4 on both for gain at pass_gate} 520 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M_reference
 W=2
 L=4
@@ -160,7 +292,7 @@ C {devices/lab_pin.sym} 920 -270 0 1 {name=l26 lab=vinv}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l27 lab=pass_gate}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l28 lab=vdd}
 T {Carries the EA and the rail replica, about
-14 uA at tt. W/L=20 keeps the dropout near
+22 uA at tt. W/L=20 keeps the dropout near
 10 mV at slow, where pass_gate sits at vss
 and vinv follows vdd} 1000 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -650 0 0 {name=C_gate
@@ -311,17 +443,17 @@ half-size replica. One W=8 device would carry only
 At slow the copies run out of headroom and the
 replica takes what is left, which still depends
 only on vdd and IB} 200 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=M_reference_p
-W=3
-L=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=M_reference_p_0
+W=2.4
+L=2
 nf=1
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
-nrd=0.097
-nrs=0.097
+ad=0.696
+pd=5.38
+as=0.696
+ps=5.38
+nrd=0.1208
+nrs=0.1208
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -330,19 +462,38 @@ C {devices/lab_pin.sym} 620 570 0 1 {name=l45 lab=reference_top}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l46 lab=trip}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l47 lab=trip}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l48 lab=reference_top}
-T {Half of M_replica_p, body at its source
-like the EA's PMOS} 660 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=M_reference_n
-W=1.5
-L=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 600 0 0 {name=M_reference_p_1
+W=2.4
+L=2
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
-nrd=0.193
-nrs=0.193
+ad=0.696
+pd=5.38
+as=0.696
+ps=5.38
+nrd=0.1208
+nrs=0.1208
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 570 570 0 1 {name=l325 lab=reference_top}
+C {devices/lab_pin.sym} 570 630 0 1 {name=l326 lab=trip}
+C {devices/lab_pin.sym} 530 600 0 0 {name=l327 lab=trip}
+C {devices/lab_pin.sym} 570 600 0 1 {name=l328 lab=reference_top}
+T {Two units, half the rail replica's PMOS,
+body at its source like the EA's PMOS} 660 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=M_reference_n_0
+W=1.2
+L=2
+nf=1
+mult=1
+ad=0.348
+pd=2.98
+as=0.348
+ps=2.98
+nrd=0.2417
+nrs=0.2417
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -351,7 +502,26 @@ C {devices/lab_pin.sym} 620 870 0 1 {name=l49 lab=trip}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l50 lab=trip}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l52 lab=vss}
-T {Half of M_replica_n. Nothing on this
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 900 0 0 {name=M_reference_n_1
+W=1.2
+L=2
+nf=1
+mult=1
+ad=0.348
+pd=2.98
+as=0.348
+ps=2.98
+nrd=0.2417
+nrs=0.2417
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 570 870 0 1 {name=l329 lab=trip}
+C {devices/lab_pin.sym} 530 900 0 0 {name=l330 lab=trip}
+C {devices/lab_pin.sym} 570 930 0 1 {name=l331 lab=vss}
+C {devices/lab_pin.sym} 570 900 0 1 {name=l332 lab=vss}
+T {Two units, half the rail replica's NMOS. Nothing on this
 branch touches vinv, so trip, the
 reference for vcm, stays quiet when
 the EA's supply current moves} 660 880 0 0 0.25 0.25 {}
