@@ -5,9 +5,12 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test response clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := build/xschem/ccii_ea.spice build/xschem/ccii_xstage.spice build/xschem/ccii_zmirror.spice
 
-all: netlists
+.PHONY: all netlists layout test response clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -18,8 +21,24 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlists
+# the drawn core and the schematic that LVS holds it to
+layout: build/layout/ccii_core.gds build/layout/ccii_core.spice
+
+build/layout/ccii_core.gds: layout/ccii_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@! grep -q '^Error' build/layout/magic.log || { grep '^Error' build/layout/magic.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+build/layout/ccii_core.spice: $(CORE_LEAVES) spice/ccii_core.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ccii_core.toml
 	signoff run signoff/biquad.toml
 
 # the filter at tt, trimmed, and its response plot

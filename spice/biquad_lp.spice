@@ -1,5 +1,5 @@
 * single-CCII- biquad low-pass macro
-.include ccii_core.spice
+* ccii_core comes from the sign-off cell list, as its extracted layout or as spice/ccii_core.spice
 .subckt biquad_lp vdd vss vin lp vcm trim0 trim1 trim2 trim3 trim4 trim5
 
 * bias and references
@@ -41,9 +41,8 @@ xrz_13 rz_13 rz_14 vss sky130_fd_pr__res_high_po w=1.41 l=380
 xrz_14 rz_14 rz_15 vss sky130_fd_pr__res_high_po w=1.41 l=380
 xrz_15 rz_15 vcm vss sky130_fd_pr__res_high_po w=1.41 l=380
 
-* estimated wire loads
+* estimated wire loads outside the drawn core, whose own wiring is extracted
 * lp also carries the met3 plates of both banks over substrate, 12,370 um2 each at 12.4 aF/um2
-cwire_x x vss 15f
 cwire_lp lp vss 350f
 cwire_z z vss 30f
 cwire_vcm vcm vss 40f
