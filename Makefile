@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := build/xschem/ccii_ea.spice build/xschem/ccii_xstage.spice build/xschem/ccii_zmirror.spice
 
-.PHONY: all netlists layout test response clean
+.PHONY: all netlists layout picture test response clean
 
 all: netlists layout
 
@@ -35,6 +35,11 @@ build/layout/ccii_core.gds: layout/ccii_core.tcl
 build/layout/ccii_core.spice: $(CORE_LEAVES) spice/ccii_core.spice
 	@mkdir -p build/layout
 	cat $^ > $@
+
+# picture of the drawn core, with the klayout module of $(PYTHON_EXE)
+picture: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/ccii_core.gds doc/ccii_core.png
 
 test: netlists layout
 	$(PYTHON) -m pytest -q tests

@@ -11,8 +11,10 @@ set rows {
         {N {gn gn vss}  X {x gn vss}  C {dp gn vss}}}
     {turn_n  nfet  5    1   vss  {D A B B A D}
         {A {db db vss}  B {gp db vss}}}
-    {bias_n  nfet  1    4   vss  {D B M O R B B R O M B D}
-        {B {pb nbias vss}  M {ma ma vss}  O {v1 ma vss}  R {vr vr vss}}}
+    {mirror_n nfet 1    4   vss  {D M O R R O M D}
+        {M {ma ma vss}  O {v1 ma vss}  R {vr vr vss}}}
+    {bias_n  nfet  2    4   vss  {D B B D}
+        {B {pb nbias vss}}}
     {z_p     pfet  4    16  vdd  {D A B B A D}
         {A {dp dp vdd}  B {z dp vdd}}}
     {out_p   pfet  10   5   vdd  {D P X C P P P C X P D}
