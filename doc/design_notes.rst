@@ -58,6 +58,118 @@ Trim with the load in place
    The bank covers loads of 0 to 1 pF: the own row ``f0_trimmed_unloaded``
    trims and measures with no load at every corner.
 
+Conveyor core layout
+--------------------
+
+The conveyor core is the one drawn cell. ``layout/ccii_core.tcl`` draws it in
+Magic from the kit's own device generators, and ``make layout`` writes
+``build/layout/ccii_core.gds``; ``make picture`` draws ``doc/ccii_core.png``
+from it. The cell is 244 by 123 um (30,145 um2). Every port is a labelled
+metal2 spine on the cell's right side, with x and xs on neighbouring spines
+so that biquad_lp can join them with a short wire.
+
+.. image:: ccii_core.png
+
+Floorplan
+   The transistors sit in fourteen rows on the left, one group of identical
+   unit devices a row. Each row has its tap rail underneath, and above it one
+   metal1 track for each net that the row uses. Every terminal that is not on
+   the row's body net drops to its track on metal2, and sources on the body
+   net run straight down to the rail on metal1. Tracks and rails run right to
+   one metal2 spine a net, which joins the rows. Right of the spines are the
+   X stage's compensation resistor (20 kohm of res_high_po, 1.41 by 83.8 um,
+   upright) and its 18 pF capacitor. The kit's MIM generator stops at 30 um
+   a side, so the 95 um plate of the schematic is a 4 by 4 array of 23.75 um
+   units with the same area. Their bottom plates are joined into one metal3
+   plane on vss, which shields the array, and their top plates on metal4.
+
+Rows
+   From the bottom up the rows are: the Z mirror's NMOS pair, the NMOS side
+   of the X pair and its copies, the turn-around mirror, the stage A mirror
+   with its replica, the nbias devices, the Z mirror's PMOS pair, the PMOS
+   side of the X pair and its copies, the PMOS tails, the push-pull pair,
+   stage A's input pair, then the error amplifier's NMOS load, NMOS inputs,
+   PMOS inputs and PMOS load. A resize is an edit of the row table at the top
+   of the script (unit W and L, the letters of the row, and each letter's
+   drain, gate and source).
+
+Matching
+   Every ratio is a count of identical units, and every row has a dummy at
+   each end, tied off on its body net. Pairs are drawn ABBA. The 5 : 2 : 2
+   groups of the X pair (diode, X output, Z copy) are placed so that each
+   group's centroid is the row's centre. The Nauta load is 5 units each for
+   Inv4 and Inv5 and 4 each for Inv3 and Inv6. Two odd counts cannot share a
+   centre in one row of 18, so the row has 19 places with a dummy in the
+   middle, and the units of Inv4 sit at 5, 6, 8, 11 and 15 and those of Inv5
+   at the mirror places, which puts all four centroids exactly at the centre.
+   Units are the schematic's device where that allows a common centroid. The
+   nbias devices stay at the bias block's own W = 2 um, because a split into
+   W = 1 um halves left them in another model bin than bias_gen's diode (see
+   below).
+
+Wells
+   The error amplifier's PMOS rows share one n-well on vinv. The X stage and
+   the Z mirror share another on vdd, below the error amplifier's two NMOS
+   rows. NMOS bodies are the vss taps, and nothing else taps the substrate.
+
+Results
+   The sign-off run of ``signoff/ccii_core.toml`` (16 s with two jobs) gives:
+
+   ===========================  =============================================
+   Check                        Result
+   ===========================  =============================================
+   DRC, KLayout deck            no violation
+   DRC, Magic (full rules)      no violation
+   LVS                          48 devices and 8 ports match, after parallel
+                                units are merged
+   Wiring capacitance (Magic)   1897 fF, 860 fF of it from vc to vss
+   pm_core, extracted core      tt 69.5 to 74.1, slow 77.1 to 80.3, fast
+                                64.2 to 69.7 degrees (4 samples each)
+   Layout fault                 crossed input-pair gates, caught by LVS
+   ===========================  =============================================
+
+   The same xloop run on the schematic core (``--schematic``, with the
+   Z mirror in equal units) gives 73.6 to 86.7 degrees, so the drawn core
+   costs 6 to 11 degrees of margin.
+
+   pm_core stays open with a 'tool:' reason in ``signoff/pending``: signoff
+   holds a row unmet while any cell of its bench has no layout, and the bias
+   cells stay schematic. Every row of ``signoff/biquad.toml`` now simulates
+   the extracted core, and its estimated wire load on x is gone, since that
+   wiring is inside the core. The other estimates stay, because they model
+   wires outside the core (to the banks, the resistors, the bias cells and
+   the pins).
+
+Failures met in the layout
+   Dummy letter reused. The load rows first named Inv5's units D, the letter
+   for a dummy, so all ten were drawn as dummies and LVS left outp and outn
+   unmatched. Dummies now own D alone.
+
+   Compensation capacitor area. Sixteen 23.6 um units came to 8911 um2
+   against the schematic's 9025 um2, outside LVS's 1 %. The units are now
+   23.75 um.
+
+   Z mirror ratio. The output devices of 7.7/8 of their diodes cannot be
+   built from units, so both are now two units of 4/16 in the schematic too.
+   That moves alpha from 0.999 to 1.039 at tt (``core``, schematic, no
+   mismatch), as the note on alpha above predicted.
+
+   X stage current on the extraction. With the nbias devices drawn as W = 1
+   um halves, the X stage drew 2.98 uA against 3.39 uA on the schematic at tt
+   and Q rose to 0.80 at slow (``trim``, extracted, no mismatch), because the
+   halves sit in another model bin than bias_gen's W = 2 um diode. Drawn in
+   the bias block's unit they draw 3.41 uA, and Q at slow is 0.767.
+
+   Error amplifier current on the extraction. Inv1 and Inv2 are two halves of
+   W = 3 and 1.5 um each, in another model bin than the W = 6 and 3 um replica
+   in inv_bias, so the error amplifier draws 20.9 uA through vinv against
+   18.8 uA on the schematic at tt (``core``). This stays until the error
+   amplifier is resized in units that the replica shares.
+
+   Capacitance from vc to vss. Magic counts the MIM top plates' metal4 over
+   the metal3 plane as 0.86 pF of wiring, on top of the 18 pF device, so the
+   extracted compensation is about 5 % heavier than the schematic's.
+
 Failures and fixes
 ------------------
 
