@@ -85,7 +85,7 @@ measurement and the trim procedure), then the whole sign-off:
 
 The project needs these tools on the PATH, none of which it installs itself:
 `signoff`, the sign-off command, which runs every bench at every corner and
-holds each figure to the specification; ngspice and xschem; and the sky130A PDK
+holds each figure to the specification; ngspice, xschem and Magic; and the sky130A PDK
 under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
 `signoff/pending`, which `.ci/run` prints first. Python 3 with NumPy and pytest
@@ -97,9 +97,10 @@ runs the model and the tests, and matplotlib draws the plot.
 |---|---|
 | `xschem/` | leaf cells: ccii_ea, ccii_xstage, ccii_zmirror, bias_gen, inv_bias and trim_bank (typed out by `gen_trim_bank.py`) |
 | `spice/` | ccii_core and biquad_lp, the levels above the leaf cells |
+| `layout/` | the Magic Tcl script that draws ccii_core (`make layout`, and `make picture` for `doc/ccii_core.png`) |
 | `benches/` | ngspice decks and the Python benches that trim first |
 | `model/` | the response fit, the trim procedure, the tone and THD measurement and the biquad's equations |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the open items |
 | `doc/` | design review, design notes and plots |
 | `tests/` | unit tests, and the planted faults in `tests/faults/` |
 
