@@ -152,7 +152,11 @@ Failures met in the layout
    Z mirror ratio. The output devices of 7.7/8 of their diodes cannot be
    built from units, so both are now two units of 4/16 in the schematic too.
    That moves alpha from 0.999 to 1.039 at tt (``core``, schematic, no
-   mismatch), as the note on alpha above predicted.
+   mismatch), as the note on alpha above predicted, and Q follows it: on the
+   extracted core Q reads 0.702 to 0.812 over every corner and 8 samples,
+   three slow samples above the 0.781 limit (``trim``, sign-off run of
+   ``signoff/biquad.toml``, spec checks only). The q row stays missed until
+   the circuit brings alpha back in equal units.
 
    X stage current on the extraction. With the nbias devices drawn as W = 1
    um halves, the X stage drew 2.98 uA against 3.39 uA on the schematic at tt
@@ -165,6 +169,12 @@ Failures met in the layout
    in inv_bias, so the error amplifier draws 20.9 uA through vinv against
    18.8 uA on the schematic at tt (``core``). This stays until the error
    amplifier is resized in units that the replica shares.
+
+   Z mirror fault out of reach. The planted CCII+ fault patched only the Z
+   mirror's schematic, which the filter benches no longer simulate once they
+   take the extracted core. It now makes the same slip in the layout table
+   too, is rebuilt with ``make netlists layout``, and still fails
+   ``function_typ`` (5.4 dB against 21 dB at tt).
 
    Capacitance from vc to vss. Magic counts the MIM top plates' metal4 over
    the metal3 plane as 0.86 pF of wiring, on top of the 18 pF device, so the
