@@ -6,9 +6,12 @@ JOBS ?= 2
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists requirements test response crossings clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := build/xschem/ccii_ea.spice build/xschem/ccii_xstage.spice build/xschem/ccii_zmirror.spice
 
-all: netlists
+.PHONY: all netlists layout picture requirements test response crossings clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -25,8 +28,29 @@ export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 requirements:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-test: netlists requirements
+# the drawn core and the schematic that LVS holds it to
+layout: build/layout/ccii_core.gds build/layout/ccii_core.spice
+
+build/layout/ccii_core.gds: layout/ccii_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@! grep -q '^Error' build/layout/magic.log || { grep '^Error' build/layout/magic.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+build/layout/ccii_core.spice: $(CORE_LEAVES) spice/ccii_core.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+# picture of the drawn core, with the klayout module of $(PYTHON_EXE)
+picture: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/ccii_core.gds doc/ccii_core.png
+
+test: netlists layout requirements
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ccii_core.toml
 	signoff run signoff/biquad.toml
 
 # the filter at tt, trimmed, and its response plot
