@@ -79,17 +79,18 @@ C {devices/lab_pin.sym} 620 630 2 0 {name=l40 sig_type=std_logic lab=vss}
 T {mirror load, L = 4 for output
 resistance at v1 (the gain node)} 580 650 0 0 0.2 0.2 {}
 T {compensation} 380 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R1 W=1.41 L=80.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R1 W=1.41 L=70.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 870 2 0 {name=l41 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 400 930 2 0 {name=l42 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {46 kohm puts the lead zero near 170 kHz, below
-the X node's own pole (Rx1 with about 0.3 pF)} 440 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C1 W=85.0 L=85.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {16 kohm: a lead zero near 0.55 MHz for the margin
+with Y at vcm + 0.25 V, where the EA's gain is highest} 440 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C1 W=92.0 L=92.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1070 2 0 {name=l44 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 400 1130 2 0 {name=l45 sig_type=std_logic lab=vss}
-T {half of the dominant-pole capacitance at v1} 440 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=C2 W=85.0 L=85.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {dominant pole at v1 with C2, 17 pF each;
+less cost margin at tt and fast} 440 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=C2 W=92.0 L=92.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1270 2 0 {name=l46 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 400 1330 2 0 {name=l47 sig_type=std_logic lab=vinv}
 T {the other half to vinv: v1 then moves half as much as vinv,
@@ -106,9 +107,9 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l52 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 820 570 2 0 {name=l53 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 820 600 2 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 630 2 0 {name=l55 sig_type=std_logic lab=vss}
-T {a quarter of the EA's unit inverter at L = 4:
-at its trip point it carries about 0.45 uA at tt,
-and either side grows without limit off it} 780 650 0 0 0.2 0.2 {}
+T {an inverter on vinv split at its drains: at its
+trip point it carries about 0.5 uA at tt, and
+either side grows without limit off it (class AB)} 780 650 0 0 0.2 0.2 {}
 T {gp diode, three X-pair units} 980 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MPDP1 L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l56 sig_type=std_logic lab=gp}
