@@ -21,16 +21,25 @@ X stage
    The architecture's X stage (Blocks and ports) was a PMOS pair driving the
    class-AB X pair through two diode mirrors. On its own that gave about 37
    dB of loop gain at 1 kHz and a Zx near 10 % of Rx1 at tt, on a prototype
-   deck of the conveyor that was not kept. We put a gain stage in front of it: a PMOS pair with an
-   NMOS mirror load (stage A) drives a second PMOS pair (stage B) whose two
-   drains feed the gn diode and, through one more mirror, the gp diode.
-   Compensation is 18 pF from stage A's output to vss in series with 20 kohm
-   of res_high_po, a lead zero near 440 kHz.
+   deck of the conveyor that was not kept. We put a gain stage in front of it:
+   a PMOS pair with an NMOS mirror load (stage A). Its output v1 drives stage
+   B, an inverter on vinv split at its drains: the NMOS half pulls current out
+   of the gp diode and the PMOS half pushes current into the gn diode. Each
+   diode is three units of the X-pair device, so the X pair runs at a third of
+   stage B's current. Compensation is 17 pF from v1 to vss and 17 pF from v1
+   to vinv, both behind 16 kohm of res_high_po (a lead zero near 0.55 MHz).
 
 X pair current
-   In this push-pull drive the X pair's peak current is exactly twice its
-   quiescent current. At 0.2 uA quiescent it delivers 0.4 uA, short of the
-   architecture's 0.5 uA, but full scale at f0 needs about 0.35 uA.
+   At its trip point the split inverter carries what an inverter on vinv
+   carries, so the X pair's quiescent current follows the replica that sets
+   vinv: 0.13, 0.18 and 0.24 uA at slow, tt and fast (operating point of the
+   ``xloop`` deck, schematic, nominal sample). Off the trip point one half
+   grows exponentially while the other falls, so the pair is class AB in fact.
+   The ``core`` bench loads X with a swept DC current and reads the current at
+   which x leaves y by 20 mV: 3.2 uA sunk and 8.5 uA sourced at slow, 4.2 and
+   7.4 uA at tt, 2.9 and 4.5 uA at fast (schematic, nominal sample, with the
+   first error amplifier). The first circuit's push-pull pair gave exactly
+   twice its quiescent current, 0.4 uA.
 
 Error amplifier current
    inv_bias regulates vinv so that its rail replica, four of the EA's unit
@@ -41,15 +50,25 @@ Error amplifier current
    (``supply``, tt).
 
 Loop targets
-   The architecture (Headroom and the X loop) sized the X loop at slow for
-   55 dB at 1 kHz, a unity-gain frequency of 0.5 MHz and the magnitude of Zx
-   at 8 kHz under 7 kohm. The first cut reaches 45.7 to 48.3 dB and 57 to 80
-   kHz over four samples at slow (``xloop``), and 92 kohm at slow
-   (``core``). The 100 um2 X pair and its copies put gate poles near 1 MHz,
-   and the error amplifier's gain moves from 2.1 to 5.0 over Y = vcm +/-
-   0.25 V, which forces heavy compensation. Every row that these targets
-   protect is still met: Q is 0.682 to 0.758 over every corner and sample
-   (``trim``), and f0 stays within 2 % at 1.2 and 1.4 V.
+   The architecture (Headroom and the X loop) sizes the X loop at slow, at the
+   worst Y of vcm and vcm +/- 0.25 V, for 55 dB at 1 kHz, 40 dB at 4 kHz, a
+   unity-gain frequency of 0.5 MHz or more and Zx at 8 kHz under 7 kohm. They
+   are not met. Over four samples at slow the loop reaches 49.2 to 50.4 dB at 1
+   kHz, 25.8 to 27.1 dB at 4 kHz and 77 to 92 kHz (``xloop``, schematic), and
+   Zx is 65 kohm at slow (``core``, schematic, nominal). The first circuit gave
+   45.7 to 48.3 dB and 57 to 80 kHz. Three limits meet here. The X node has a
+   pole of its own near 0.75 MHz (Rx1 against about 0.3 pF of drains, Rx1's
+   poly and the EA's input). The gp and gn diodes, with the X pair and the Z
+   copies on them, sit near 1 to 2 MHz, and with every Z branch held at 100
+   um2 and 0.1 to 0.2 uA they cannot move much higher (a unit's gm over its
+   gate capacitance is about 1.3 MHz for the NMOS at slow). And the error
+   amplifier's gain grows two to three times from Y = vcm to vcm + 0.25 V,
+   so the crossover moves four to eight times between the lowest-gain case
+   (slow, Y at vcm) and the highest (tt and fast, vcm + 0.25 V). A crossover
+   of 0.5 MHz at the first leaves the second above every one of those poles.
+   The three attempts are below, under "X loop attempts". Every row that the
+   targets protect is met: Q and f0 over supply and temperature hold at every
+   corner and sample (``trim``).
 
 Trim with the load in place
    The lp load adds directly to C1. A part trimmed with 1 pF on lp and used
@@ -204,9 +223,23 @@ Error amplifier gain moves with Y
 
 Alpha 3 to 7 % high
    Every copy leg from X to Z runs at a higher drain voltage than the device it
-   copies. The Z mirror now uses L = 16 um devices, and its output devices are
-   7.7/8 of its diodes, which brings alpha to 0.999 at tt, 0.980 at slow and
-   1.012 at fast (``core``).
+   copies. The Z mirror uses L = 16 um devices. The first circuit trimmed alpha
+   with output devices of 7.7/8 of their diodes; the drawn core builds every
+   ratio from equal units, so that trim went and alpha reads 1.022, 1.038 and
+   1.046 at slow, tt and fast (``core``, schematic, nominal). Part of that
+   reading is the X pair's own output conductance, which the copies do not
+   see. Running the Z mirror's PMOS side at 100 um2 and L = 20, which brings its
+   drain voltages closer, lowered alpha by 0.005 only,
+   and L = 10 or 20 for the X pair and its copies moved it by 0.01 to 0.02
+   but cost 5 to 20 degrees of margin (``core`` and ``xloop``, scratch
+   copies, nominal), so both were dropped.
+
+Q under mismatch with equal Z units
+   With equal Z units and the first error amplifier, Q at slow rose to 0.735
+   to 0.786 over eight samples (limit 0.781), against 0.709 to 0.754 with the
+   7.7/8 trim on the same netlists (``trim``, slow, eight samples). The present
+   error amplifier holds Q at 0.734 to 0.748 over the same samples at slow
+   (``trim``, schematic), so equal units stay.
 
 Alpha and EA gain read wrong
    In the filter, Z moves, so the 20 to 40 Mohm of rzo draws current and alpha
@@ -218,6 +251,60 @@ Alpha and EA gain read wrong
 Stage A tail out of saturation
    At slow with Y at vcm - 0.25 V the tail of a W = 4 um pair left saturation.
    The pair is now W = 12 um.
+
+Stage B fed from vinv bypassed the loop
+   With the split inverter's PMOS on vinv and the compensation to vss alone,
+   the margin with Y at vcm + 0.25 V at fast fell to 14 to -40 degrees over
+   four samples, whatever the compensating capacitor (``xloop``, fast, four
+   samples). X moves the error amplifier's supply current, vinv follows
+   through the rail's impedance, and the PMOS half turns that into current at
+   gn, a path around stage A that the compensation never sees. Holding that
+   PMOS's source on a copy of vinv with no AC on it brought the margin back to
+   62 degrees (a diagnostic netlist that was not kept). The fix returns half of
+   the compensation to vinv: v1 then moves half as much as vinv, so the two
+   halves of the split inverter see equal and opposite drive and the ripple
+   cancels at X.
+
+vinv rail impedance peak
+   With 7.2 pF on vinv the rail's impedance peaked at about 12.5 kohm near 1
+   MHz with the error amplifier drawing its largest current (Y at vcm + 0.25
+   V, fast; a prototype deck that was not kept), which put a notch in the X
+   loop there. The rail now has 31 pF. A damping resistor in series with the
+   rail capacitor did not help.
+
+X loop attempts
+   Each attempt below was measured with ``xloop`` at every corner, four
+   samples, on the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Slow, worst Y: loop gain at 1 and 4 kHz, crossover
+        - Worst margin
+      * - 1
+        - split inverter on vinv, 20 pF to vss behind 46 kohm
+        - 53.3 dB, 30.9 dB, 217 kHz (nominal sample)
+        - 14 to -40 degrees at fast, vcm + 0.25 V
+      * - 2
+        - current subtraction (stage B's tail pair with fixed currents
+          taken off each diode) and diodes degenerated by res_high_po, as
+          class-AB drives without vinv
+        - subtraction: the diodes cut off at slow, since the quiescent current
+          is a difference of two large ones; degeneration: quiescent current of
+          0.24 to 0.88 uA over the corners (prototype decks, not kept)
+        - 18 degrees at fast, vcm + 0.25 V (degenerated diodes, nominal)
+      * - 3
+        - split inverter on vinv, 17 pF to vss and 17 pF to vinv behind 16
+          kohm (kept)
+        - 49.2 dB, 25.8 dB, 77 kHz
+        - 60.1 degrees at fast
+
+   A smaller capacitor or a larger resistor raises the loop gain at slow (for
+   example 50.3 dB, 27.1 dB and 92 kHz with 14.5 pF each behind 18 kohm) but
+   took the margin at fast under mismatch to 54.9 degrees, too little for the
+   drawn core, which costs six to eleven degrees more.
 
 Bias and references
 ~~~~~~~~~~~~~~~~~~~
