@@ -12,12 +12,17 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=gn}
 C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=z}
 
 T {PMOS copy into the NMOS mirror} -20 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPC L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPC1 L=5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l4 sig_type=std_logic lab=dn}
-T {exactly MPX: 100 um2, L = 5} -20 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MPC2 L=5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l41 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 220 -30 2 0 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 0 2 0 {name=l43 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 30 2 0 {name=l44 sig_type=std_logic lab=dn}
+T {exactly MPX: two units of 10/5} -20 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MNDZ1 L=16 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l5 sig_type=std_logic lab=dn}
@@ -48,12 +53,17 @@ with them. Equal units leave alpha near 1.04 at tt,
 since Z sits at a higher drain voltage than dn} 380 350 0 0 0.2 0.2 {}
 
 T {NMOS copy into the PMOS mirror} 780 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MNCZ L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MNCZ1 L=5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l21 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 820 270 2 0 {name=l22 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 820 300 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 330 2 0 {name=l24 sig_type=std_logic lab=vss}
-T {exactly MNX} 780 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MNCZ2 L=5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l45 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1020 270 2 0 {name=l46 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1020 300 2 0 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 330 2 0 {name=l48 sig_type=std_logic lab=vss}
+T {exactly MNX: two units of 10/5} 780 350 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPDZ1 L=16 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l25 sig_type=std_logic lab=dp}
