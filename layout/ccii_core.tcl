@@ -7,37 +7,39 @@
 set rows {
     {z_n     nfet  4    16  vss  {D A B B A D}
         {A {dn dn vss}  B {z dn vss}}}
-    {out_n   nfet  10   5   vss  {D N X C N N N C X N D}
+    {out_n   nfet  10   5   vss  {D N X C N N N N C X N D}
         {N {gn gn vss}  X {x gn vss}  C {dp gn vss}}}
-    {turn_n  nfet  5    1   vss  {D A B B A D}
-        {A {db db vss}  B {gp db vss}}}
-    {mirror_n nfet 1    4   vss  {D M O R R O M D}
-        {M {ma ma vss}  O {v1 ma vss}  R {vr vr vss}}}
+    {split_n nfet  3    4   vss  {D B D}
+        {B {gp v1 vss}}}
+    {mirror_n nfet 1    4   vss  {D A B B A D}
+        {A {ma ma vss}  B {v1 ma vss}}}
     {bias_n  nfet  2    4   vss  {D B B D}
         {B {pb nbias vss}}}
     {z_p     pfet  4    16  vdd  {D A B B A D}
         {A {dp dp vdd}  B {z dp vdd}}}
-    {out_p   pfet  10   5   vdd  {D P X C P P P C X P D}
+    {out_p   pfet  10   5   vdd  {D P X C P P P P C X P D}
         {P {gp gp vdd}  X {x gp vdd}  C {dn gp vdd}}}
-    {tail_p  pfet  4    2   vdd  {D T P S T R T S P T D}
-        {P {pb pb vdd}  S {sa pb vdd}  T {sb pb vdd}  R {vr pb vdd}}}
-    {push_p  pfet  2    1   vdd  {D A B B A D}
-        {A {db v1 sb}  B {gn vr sb}}}
+    {tail_p  pfet  4    2   vdd  {D T P P T D}
+        {P {pb pb vdd}  T {sa pb vdd}}}
     {pair_p  pfet  6    1   vdd  {D A B B A D}
-        {A {v1 outp sa}  B {ma outn sa}}}
-    {load_n  nfet  1.2  1   vss  {D E C E B C A A B A D B A B B C A E C E D}
+        {A {ma outp sa}  B {v1 outn sa}}}
+    {load_n  nfet  1.2  2   vss  {D B A E A C B C A B E B E C A C B E A A E B C A C E B E B A C B C A E A B D}
         {A {outp outp vss}  B {outn outn vss}  C {outn outp vss}  E {outp outn vss}}}
-    {in_n    nfet  1.5  1   vss  {D A B B A D}
+    {in_n    nfet  1.2  2   vss  {D A B B A B D A A B A B D}
         {A {outp xs vss}  B {outn y vss}}}
-    {in_p    pfet  3    1   vinv {D A B B A D}
+    {in_p    pfet  2.4  2   vinv {D A B B A B D A A B A B D}
         {A {outp xs vinv}  B {outn y vinv}}}
-    {load_p  pfet  2.4  1   vinv {D E C E B C A A B A D B A B B C A E C E D}
+    {load_p  pfet  2.4  2   vinv {D B A E A C B C A B E B E C A C B E A A E B C A C E B E B A C B C A E A B D}
         {A {outp outp vinv}  B {outn outn vinv}  C {outn outp vinv}  E {outp outn vinv}}}
+    {split_p pfet  6    4   vinv {D B D}
+        {B {gn v1 vinv}}}
 }
 
-# compensation: res_high_po from v1 to vc, and a square array of MIM units from vc to vss
-set resistor {w 1.41 l 83.8}
-set capacitor {w 23.75 l 23.75 n 4}
+# compensation: res_high_po from v1 to vc, and two square arrays of MIM units with their
+# top plates on vc, the first with its bottom plates on vss and the second on vinv
+set resistor {w 1.41 l 70}
+set capacitor {w 23 l 23 n 4}
+set bottom_nets {vss vinv}
 
 # ports in the schematic's order; x and xs get neighbouring spines, since the level above joins them
 set ports {vdd vss vinv x xs y z nbias}
@@ -276,7 +278,7 @@ foreach track $track_list {
     set spine_high($net) [expr {max($spine_high($net), $track_y)}]
 }
 
-# compensation capacitor right of the spines, on the bottom edge
+# compensation capacitors right of the spines, side by side on the bottom edge
 set count [dict get $capacitor n]
 set cap_cell [generate sky130_fd_pr__cap_mim_m3_1 capacitor w [dict get $capacitor w] \
     l [dict get $capacitor l] nx $count ny $count bconnect 0 tconnect 1]
@@ -289,18 +291,24 @@ set res_bottom [layer_box $res_cell metal1 -5 -500 5 0]
 load ccii_core -silent
 
 set res_x [expr {$spine_right + 3.0}]
+set cap_y [expr {4.0 - $plate_y1}]
+set array_pitch [expr {$plate_x2 - $plate_x1 + 4.0}]
 set cap_x [expr {$res_x + 5.0 - $plate_x1}]
-set cap_y [expr {1.0 - $plate_y1}]
-box [grid $cap_x]um [grid $cap_y]um [grid $cap_x]um [grid $cap_y]um
-getcell $cap_cell child 0 0
+set planes {}
+foreach net $bottom_nets {
+    box [grid $cap_x]um [grid $cap_y]um [grid $cap_x]um [grid $cap_y]um
+    getcell $cap_cell child 0 0
 
-# bottom plates joined into one vss plane on metal3
-set plane_x1 [expr {$cap_x + $plate_x1}]
-rect metal3 $plane_x1 [expr {$cap_y + $plate_y1}] [expr {$cap_x + $plate_x2}] [expr {$cap_y + $plate_y2}]
+    # bottom plates of one array joined into one metal3 plane
+    rect metal3 [expr {$cap_x + $plate_x1}] [expr {$cap_y + $plate_y1}] [expr {$cap_x + $plate_x2}] [expr {$cap_y + $plate_y2}]
+    lappend planes [list $net [expr {$cap_x + $plate_x1}]]
+    set cap_right [expr {$cap_x + $plate_x2}]
+    set cap_x [expr {$cap_x + $array_pitch}]
+}
 
-# top plates joined over the array's upper edge as vc
+# top plates of both arrays joined over their upper edge as vc
 set strap_y [expr {$cap_y + $stub_y2}]
-rect metal4 [expr {$res_x - 0.5}] [expr {$strap_y - 0.3}] [expr {$cap_x + $plate_x2}] [expr {$strap_y + 0.5}]
+rect metal4 [expr {$res_x - 0.5}] [expr {$strap_y - 0.3}] $cap_right [expr {$strap_y + 0.5}]
 
 # resistor with its upper head under the vc strap
 set head_y [expr {([lindex $res_top 1] + [lindex $res_top 3]) / 2}]
@@ -318,13 +326,24 @@ rect via2 [expr {$spine_x - 0.16}] [expr {$v1_y - 0.16}] [expr {$spine_x + 0.16}
 set spine_low(v1) [expr {min($spine_low(v1), $v1_y)}]
 set spine_high(v1) [expr {max($spine_high(v1), $v1_y)}]
 
-# vss plane to its spine on metal3, halfway up the array
-set vss_y [expr {$cap_y + ($plate_y1 + $plate_y2) / 2}]
-set spine_x $spine(vss)
-rect metal3 [expr {$spine_x - 0.3}] [expr {$vss_y - 0.5}] [expr {$plane_x1 + 1.0}] [expr {$vss_y + 0.5}]
-rect via2 [expr {$spine_x - 0.16}] [expr {$vss_y - 0.16}] [expr {$spine_x + 0.16}] [expr {$vss_y + 0.16}]
-set spine_low(vss) [expr {min($spine_low(vss), $vss_y)}]
-set spine_high(vss) [expr {max($spine_high(vss), $vss_y)}]
+# the first plane to its spine on metal3, halfway up the array
+lassign [lindex $planes 0] net plane_x1
+set plane_y [expr {$cap_y + ($plate_y1 + $plate_y2) / 2}]
+set spine_x $spine($net)
+rect metal3 [expr {$spine_x - 0.3}] [expr {$plane_y - 0.5}] [expr {$plane_x1 + 1.0}] [expr {$plane_y + 0.5}]
+rect via2 [expr {$spine_x - 0.16}] [expr {$plane_y - 0.16}] [expr {$spine_x + 0.16}] [expr {$plane_y + 0.16}]
+set spine_low($net) [expr {min($spine_low($net), $plane_y)}]
+set spine_high($net) [expr {max($spine_high($net), $plane_y)}]
+
+# the second plane to its spine on metal3, under the first array
+lassign [lindex $planes 1] net plane_x1
+set plane_y [expr {$cap_y + $plate_y1 - 2.0}]
+set spine_x $spine($net)
+rect metal3 [expr {$spine_x - 0.3}] [expr {$plane_y - 0.5}] [expr {$plane_x1 + 2.0}] [expr {$plane_y + 0.5}]
+rect metal3 $plane_x1 [expr {$plane_y - 0.5}] [expr {$plane_x1 + 2.0}] [expr {$cap_y + $plate_y1 + 0.5}]
+rect via2 [expr {$spine_x - 0.16}] [expr {$plane_y - 0.16}] [expr {$spine_x + 0.16}] [expr {$plane_y + 0.16}]
+set spine_low($net) [expr {min($spine_low($net), $plane_y)}]
+set spine_high($net) [expr {max($spine_high($net), $plane_y)}]
 
 # spines
 foreach net $spine_nets {
