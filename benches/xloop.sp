@@ -1,5 +1,9 @@
 X-loop phase margin of the conveyor core by double injection at the EA's x input
 
+* bias fixture, the cells' xschem netlists; signoff drops them where a configuration lists the cells
+.include ../build/xschem/bias_gen.spice
+.include ../build/xschem/inv_bias.spice
+
 * supply and bias
 Vdd vdd 0 {vdd}
 Xbias vdd 0 nbias bias_gen
