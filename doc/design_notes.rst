@@ -64,9 +64,10 @@ Conveyor core layout
 The conveyor core is the one drawn cell. ``layout/ccii_core.tcl`` draws it in
 Magic from the kit's own device generators, and ``make layout`` writes
 ``build/layout/ccii_core.gds``; ``make picture`` draws ``doc/ccii_core.png``
-from it. The cell is 244 by 123 um (30,145 um2). Every port is a labelled
-metal2 spine on the cell's right side, with x and xs on neighbouring spines
-so that biquad_lp can join them with a short wire.
+from it. The cell is 363 by 120 um (43,573 um2), of which the two compensation
+capacitors take about 210 by 97 um. Every port is a labelled metal2 spine
+between the transistors and the capacitors, with x and xs on neighbouring
+spines so that biquad_lp can join them with a short wire.
 
 .. image:: ccii_core.png
 
@@ -76,109 +77,168 @@ Floorplan
    metal1 track for each net that the row uses. Every terminal that is not on
    the row's body net drops to its track on metal2, and sources on the body
    net run straight down to the rail on metal1. Tracks and rails run right to
-   one metal2 spine a net, which joins the rows. Right of the spines are the
-   X stage's compensation resistor (20 kohm of res_high_po, 1.41 by 83.8 um,
-   upright) and its 18 pF capacitor. The kit's MIM generator stops at 30 um
-   a side, so the 95 um plate of the schematic is a 4 by 4 array of 23.75 um
-   units with the same area. Their bottom plates are joined into one metal3
-   plane on vss, which shields the array, and their top plates on metal4.
+   one metal2 spine a net, which joins the rows. Right of the spines stand R1
+   (16 kohm of res_high_po, 1.41 by 70 um, upright) and the two 17 pF
+   capacitors side by side, C1 next to R1 and C2 beyond it. The kit's MIM
+   generator stops at 30 um a side, so each 92 um plate of the schematic is a
+   4 by 4 array of 23 um units with exactly its area. Each array's bottom
+   plates are joined into one metal3 plane, on vss for C1 and on vinv for C2,
+   and the top plates of both arrays are joined on metal4 along their upper
+   edge as vc, where R1's upper head meets them. C1's plane reaches the vss
+   spine on metal3 halfway up, and C2's plane reaches the vinv spine on a
+   metal3 strip that runs under C1.
 
 Rows
-   From the bottom up the rows are: the Z mirror's NMOS pair, the NMOS side
-   of the X pair and its copies, the turn-around mirror, the stage A mirror
-   with its replica, the nbias devices, the Z mirror's PMOS pair, the PMOS
-   side of the X pair and its copies, the PMOS tails, the push-pull pair,
-   stage A's input pair, then the error amplifier's NMOS load, NMOS inputs,
-   PMOS inputs and PMOS load. A resize is an edit of the row table at the top
-   of the script (unit W and L, the letters of the row, and each letter's
-   drain, gate and source).
+   From the bottom up:
+
+   ==========  ===========  ==============================================
+   Row         Unit W/L     Devices
+   ==========  ===========  ==============================================
+   z_n         N 4/16       MNDZ and MNZ, two units each
+   out_n       N 10/5       gn diodes (6 units), MNX (2), MNCZ (2)
+   split_n     N 3/4        MBN
+   mirror_n    N 1/4        stage A's mirror, two units a side
+   bias_n      N 2/4        the two nbias units
+   z_p         P 4/16       MPDZ and MPZ, two units each
+   out_p       P 10/5       gp diodes (6 units), MPX (2), MPC (2)
+   tail_p      P 4/2        pb diodes (2) and stage A's tail (2)
+   pair_p      P 6/1        stage A's pair, two units a side
+   load_n      N 1.2/2      Inv4 and Inv5 (10 each), Inv3 and Inv6 (8 each)
+   in_n        N 1.2/2      Inv1 and Inv2, 5 each
+   in_p        P 2.4/2      Inv1 and Inv2, 5 each
+   load_p      P 2.4/2      Inv4 and Inv5 (10 each), Inv3 and Inv6 (8 each)
+   split_p     P 6/4        MBP
+   ==========  ===========  ==============================================
+
+   A resize is an edit of the row table at the top of the script (unit W and
+   L, the letters of the row, and each letter's drain, gate and source).
+
+Units
+   Every ratio is a count of identical units, and the schematic repeats the
+   same units, so that LVS matches device for device and the simulated
+   circuit is the drawn one. The error amplifier already is its unit
+   inverter repeated. In the X stage the X-pair device (W = 20, L = 5) is two
+   units of 10/5, so the gp and gn diodes are six units each, MPX and MNX two
+   each, and MPC and MNCZ in the Z mirror two each. Stage A's pair (W = 12,
+   L = 1) is two units of 6/1 a side and its mirror (W = 2, L = 4) two units
+   of 1/4 a side. MBN, MBP, the tails and the bias devices are drawn as they
+   are in the schematic. The nbias devices keep the bias block's own W = 2 um,
+   because a split into W = 1 um halves left them in another model bin than
+   bias_gen's diode (see below). The compensation capacitors stay single
+   92 um devices in the schematic, since LVS merges the 16 parallel units
+   and the extraction carries the units themselves.
 
 Matching
-   Every ratio is a count of identical units, and every row has a dummy at
-   each end, tied off on its body net. Pairs are drawn ABBA. The 5 : 2 : 2
-   groups of the X pair (diode, X output, Z copy) are placed so that each
-   group's centroid is the row's centre. The Nauta load is 5 units each for
-   Inv4 and Inv5 and 4 each for Inv3 and Inv6. Two odd counts cannot share a
-   centre in one row of 18, so the row has 19 places with a dummy in the
-   middle, and the units of Inv4 sit at 5, 6, 8, 11 and 15 and those of Inv5
-   at the mirror places, which puts all four centroids exactly at the centre.
-   Units are the schematic's device where that allows a common centroid. The
-   nbias devices stay at the bias block's own W = 2 um, because a split into
-   W = 1 um halves left them in another model bin than bias_gen's diode (see
-   below).
+   Every row has a dummy at each end, tied off on its body net. Pairs are drawn
+   ABBA. The X-pair rows hold their 6 : 2 : 2 groups as
+   ``D P X C P P P P C X P D``, which puts each group's centroid at the row's
+   centre. The Nauta load rows hold 36 units, mirrored about the centre, so
+   every group's centroid is the centre, and the half was picked so that the
+   second moments about the centre also agree (Inv4 1226.5 against Inv5
+   1230.5, Inv3 and Inv6 714 each, in place widths squared). The input rows
+   are harder. Two groups of five cannot share a centre in a mirrored row,
+   because with a dummy in the middle every exchange of a place for its
+   mirror moves a group's place sum by an even number while the sum must
+   move by an odd one. The rows are therefore ``D A B B A B D A A B A B D``,
+   Inv1 at places 1, 4, 7, 8 and 10 and Inv2 at 2, 3, 5, 9 and 11, which puts
+   both centroids on the middle dummy (second moments 50 and 60).
 
 Wells
-   The error amplifier's PMOS rows share one n-well on vinv. The X stage and
-   the Z mirror share another on vdd, below the error amplifier's two NMOS
-   rows. NMOS bodies are the vss taps, and nothing else taps the substrate.
+   The error amplifier's PMOS rows and MBP share one n-well on vinv at the top
+   of the cell. The X stage's and the Z mirror's PMOS share another on vdd,
+   below the error amplifier's two NMOS rows. NMOS bodies are the vss taps,
+   and nothing else taps the substrate.
 
 Results
-   The sign-off run of ``signoff/ccii_core.toml`` (16 s with two jobs) gives:
+   The sign-off run of ``signoff/ccii_core.toml`` (25 s with three jobs) gives:
 
    ===========================  =============================================
    Check                        Result
    ===========================  =============================================
    DRC, KLayout deck            no violation
    DRC, Magic (full rules)      no violation
-   LVS                          48 devices and 8 ports match, after parallel
-                                units are merged
-   Wiring capacitance (Magic)   1897 fF, 860 fF of it from vc to vss
-   pm_core, extracted core      tt 69.5 to 74.1, slow 77.1 to 80.3, fast
-                                64.2 to 69.7 degrees (4 samples each)
-   Layout fault                 crossed input-pair gates, caught by LVS
+   LVS                          139 devices and 8 ports match
+   Wiring capacitance (Magic)   2945 fF, of it 822 fF from vc to vss and
+                                797 fF from vc to vinv
+   pm_core, extracted core      tt 63.9 to 74.2, slow 79.6 to 84.3, fast
+                                57.7 to 65.5 degrees (4 samples each)
+   Layout fault                 crossed stage A input gates, caught by LVS
    ===========================  =============================================
 
-   The same xloop run on the schematic core (``--schematic``, with the
-   Z mirror in equal units) gives 73.6 to 86.7 degrees, so the drawn core
-   costs 6 to 11 degrees of margin.
+   pm_core is judged on the extracted core, with bias_gen and inv_bias as the
+   xloop deck's own fixture: the deck includes their xschem netlists, and
+   signoff keeps that include because ``signoff/ccii_core.toml`` does not list
+   the cells. ``signoff/biquad.toml`` lists them, so there signoff drops the
+   include and the same deck takes the listed cells.
 
-   pm_core stays open with a 'tool:' reason in ``signoff/pending``: signoff
-   holds a row unmet while any cell of its bench has no layout, and the bias
-   cells stay schematic. Every row of ``signoff/biquad.toml`` now simulates
-   the extracted core, and its estimated wire load on x is gone, since that
-   wiring is inside the core. The other estimates stay, because they model
-   wires outside the core (to the banks, the resistors, the bias cells and
-   the pins).
+   The same benches through ``signoff/biquad.toml`` (``signoff sim
+   signoff/biquad.toml xloop core``, every corner, xloop over 4 samples, core
+   at the nominal sample) give on the extracted core, and on the schematic
+   with ``--schematic``:
+
+   =========================  ==============  ==============  ==============
+   Figure                     tt              slow            fast
+   =========================  ==============  ==============  ==============
+   pm, extracted (degrees)    63.9 to 74.2    79.6 to 84.3    57.7 to 65.5
+   pm, schematic (degrees)    66.4 to 75.1    87.1 to 89.9    60.5 to 68.2
+   alpha, extracted           1.042           1.025           1.053
+   alpha, schematic           1.039           1.023           1.050
+   zx_8k_ohm, extracted       36,633          75,537          21,366
+   zx_8k_ohm, schematic       34,676          71,310          20,259
+   X sink peak, extracted     3.94 uA         3.90 uA         3.00 uA
+   X sink peak, schematic     3.93 uA         3.20 uA         2.99 uA
+   X source peak, extracted   7.19 uA         8.59 uA         4.40 uA
+   X source peak, schematic   7.17 uA         8.56 uA         4.39 uA
+   =========================  ==============  ==============  ==============
+
+   The drawn core costs 2 to 8 degrees of margin, most of it at slow, and
+   raises Zx at 8 kHz by about 6 %.
 
 Failures met in the layout
-   Dummy letter reused. The load rows first named Inv5's units D, the letter
-   for a dummy, so all ten were drawn as dummies and LVS left outp and outn
-   unmatched. Dummies now own D alone.
+   Phase-margin row held open. While ``signoff/ccii_core.toml`` listed
+   bias_gen and inv_bias as cells with no layout, signoff held pm_core unmet
+   whatever the extraction gave, and the row stood as a 'tool:' item. The
+   bias cells are the bench's fixture, not what the row judges, so they are
+   now included by the deck instead of listed (see Results).
 
-   Compensation capacitor area. Sixteen 23.6 um units came to 8911 um2
-   against the schematic's 9025 um2, outside LVS's 1 %. The units are now
-   23.75 um.
+   Dummy letter reused. The load rows once named Inv5's units D, the letter
+   for a dummy, so all its units were drawn as dummies and LVS left outp and
+   outn unmatched. Dummies now own D alone.
 
-   Z mirror ratio. The output devices of 7.7/8 of their diodes cannot be
-   built from units, so both are now two units of 4/16 in the schematic too.
-   That moves alpha from 0.999 to 1.039 at tt (``core``, schematic, no
-   mismatch), as the note on alpha above predicted, and Q follows it: on the
-   extracted core Q reads 0.702 to 0.812 over every corner and 8 samples,
-   three slow samples above the 0.781 limit (``trim``, sign-off run of
-   ``signoff/biquad.toml``, spec checks only). The q row stays missed until
-   the circuit brings alpha back in equal units.
+   Compensation capacitor area. Sixteen 23.6 um units once came to 8911 um2
+   against a 95 um plate's 9025 um2, outside LVS's 1 %. The unit is now
+   chosen as the plate's side over four, 23 um for the present 92 um plates.
+
+   Z mirror ratio. Output devices of 7.7/8 of their diodes cannot be built
+   from units, so both are two units of 4/16 in the schematic too. Equal
+   units leave alpha above 1 (1.042 at tt on the extraction, table above),
+   and on the earlier circuit's extraction Q read 0.702 to 0.812 with three
+   slow samples above the 0.781 limit (``trim``, sign-off run at that
+   commit). The q row has not been rerun on the present layout.
 
    X stage current on the extraction. With the nbias devices drawn as W = 1
    um halves, the X stage drew 2.98 uA against 3.39 uA on the schematic at tt
    and Q rose to 0.80 at slow (``trim``, extracted, no mismatch), because the
-   halves sit in another model bin than bias_gen's W = 2 um diode. Drawn in
-   the bias block's unit they draw 3.41 uA, and Q at slow is 0.767.
+   halves sit in another model bin than bias_gen's W = 2 um diode. They are
+   drawn in the bias block's own unit since.
 
-   Error amplifier current on the extraction. Inv1 and Inv2 are two halves of
-   W = 3 and 1.5 um each, in another model bin than the W = 6 and 3 um replica
-   in inv_bias, so the error amplifier draws 20.9 uA through vinv against
-   18.8 uA on the schematic at tt (``core``). This stays until the error
-   amplifier is resized in units that the replica shares.
+   Error amplifier current on the extraction. The earlier error amplifier was
+   drawn in halves of another model bin than the replica in inv_bias, and drew
+   20.9 uA through vinv against 18.8 uA on the schematic at tt. The present
+   one is the replica's own unit inverter repeated, and draws 20.85 uA
+   through vinv extracted against 20.84 uA on the schematic (``core``, tt).
 
-   Z mirror fault out of reach. The planted CCII+ fault patched only the Z
-   mirror's schematic, which the filter benches no longer simulate once they
-   take the extracted core. It now makes the same slip in the layout table
-   too, is rebuilt with ``make netlists layout``, and still fails
-   ``function_typ`` (5.4 dB against 21 dB at tt).
+   Z mirror fault out of reach. The planted CCII+ fault once patched only the
+   Z mirror's schematic, which the filter benches no longer simulate once they
+   take the extracted core. It makes the same slip in the layout table too,
+   and is rebuilt with ``make netlists layout``. On the present tables the
+   patched copy gives 5.4 dB of rejection against 24.9 dB unpatched
+   (``function`` at tt, extracted core), so function_typ still catches it.
 
-   Capacitance from vc to vss. Magic counts the MIM top plates' metal4 over
-   the metal3 plane as 0.86 pF of wiring, on top of the 18 pF device, so the
-   extracted compensation is about 5 % heavier than the schematic's.
+   Capacitance over the MIM arrays. Magic counts the top plates' metal4 over
+   each metal3 plane as wiring: 822 fF from vc to vss and 797 fF from vc to
+   vinv, on top of the two 17 pF devices, so the extracted compensation is
+   about 5 % heavier than the schematic's on each side.
 
 Failures and fixes
 ------------------
