@@ -627,13 +627,15 @@ crossing, as it does now.
      - 1.4 V
      - 70 C
 
-The figures below are from one run of ``make crossings`` on commit 43d0abb
-(schematic, nominal sample), copied from ``figures.txt``. The X loop gives the
-worst of Y at vcm and vcm +/- 0.25 V, and the vcm buffer the worst of its four
-pin loads. The trim bench trims at 27 C and 1.3 V with 1 pF on lp, then holds
-the code at the crossing's supply and temperature. The unloaded rows come from the own row
-``f0_trimmed_unloaded``, which trims and measures at 27 C with no load at 1.2
-and 1.4 V.
+The figures below are from one run of ``make crossings`` on the commit that
+holds these notes (extracted conveyor core, schematic bias cells and banks,
+nominal sample), copied from ``figures.txt``. The first run, on the first
+circuit's schematic, gave the same picture and the same single miss. The X
+loop gives the worst of Y at vcm and vcm +/- 0.25 V, and the vcm buffer the
+worst of its four pin loads. The trim bench trims at 27 C and 1.3 V with 1 pF
+on lp, then holds the code at the crossing's supply and temperature. The
+unloaded rows come from the own row ``f0_trimmed_unloaded``, which trims and
+measures at 27 C with no load at 1.2 and 1.4 V.
 
 .. list-table::
    :header-rows: 1
@@ -646,51 +648,57 @@ and 1.4 V.
      - ff_passives_high
    * - X loop phase margin (degrees)
      - 50 at least
-     - 83.95
-     - 78.27
-     - 81.46
-     - 81.42
+     - 73.52
+     - 67.34
+     - 74.44
+     - 68.56
    * - X loop unity-gain frequency (kHz)
      -
-     - 99.6
-     - 205.9
-     - 112.0
-     - 157.2
+     - 129.0
+     - 142.9
+     - 112.2
+     - 99.8
    * - X loop gain at 1 kHz (dB)
      -
-     - 49.81
-     - 56.33
-     - 53.75
-     - 51.80
+     - 52.78
+     - 56.35
+     - 56.04
+     - 49.95
+   * - X loop gain at 4 kHz (dB)
+     -
+     - 29.59
+     - 34.57
+     - 33.33
+     - 27.04
    * - vcm buffer phase margin (degrees)
      - 50 at least
-     - 72.35
-     - 69.21
-     - 68.09
-     - 73.82
+     - 72.18
+     - 69.12
+     - 67.98
+     - 73.67
    * - vcm output impedance at 8 kHz (kohm)
      -
-     - 4.29
-     - 2.33
-     - 2.17
-     - 4.75
+     - 4.33
+     - 2.35
+     - 2.20
+     - 4.79
    * - vinv follower phase margin (degrees)
      - 50 at least
-     - 90.28
-     - 88.16
+     - 80.45
+     - 81.72
      - 180 (no crossover)
-     - 86.74
+     - 77.07
    * - Start-up, 1 us ramp (us)
      - 200 at most
-     - 17.07
-     - 12.93
-     - 2.70
-     - 31.40
+     - 17.79
+     - 13.28
+     - 3.80
+     - 32.05
    * - Start-up, 1 ms ramp (us)
      - 200 at most
-     - 4.88
+     - 4.91
      - 0
-     - 12.88
+     - 14.15
      - 0
    * - Bias unit current after start-up (uA)
      - 0.15 to 0.40
@@ -700,16 +708,16 @@ and 1.4 V.
      - 0.2458
    * - vcm after start-up (V)
      - 0.40 to 0.65
-     - 0.5526
-     - 0.4939
-     - 0.5377
-     - 0.4796
+     - 0.5408
+     - 0.4824
+     - 0.5243
+     - 0.4675
    * - f0 at code 27, 27 C and 1.3 V (Hz)
      -
-     - 6198.0
-     - 10508
-     - 10644
-     - 6123.9
+     - 6220.3
+     - 10491
+     - 10678
+     - 6115.4
    * - Trimmed code
      -
      - 2
@@ -718,58 +726,59 @@ and 1.4 V.
      - 1
    * - f0 at the trimmed code, 27 C and 1.3 V (Hz)
      -
-     - 8012.9
-     - 8025.6
-     - 8041.4
-     - 8036.0
+     - 8033.6
+     - 8026.8
+     - 8075.5
+     - 8007.7
    * - f0 held at the crossing (Hz)
      - 7360 to 8640
-     - 8123.4
-     - 7815.1
-     - 8099.9
-     - 7859.9
+     - 8149.8
+     - 7812.8
+     - 8087.5
+     - 7819.5
    * - Q at the crossing
      - 0.639 to 0.781
-     - 0.7252
-     - 0.6949
-     - 0.7094
-     - 0.7101
+     - 0.7438
+     - 0.7250
+     - 0.7406
+     - 0.7481
    * - Gain at 1 kHz at the crossing (dB)
      - -0.3 to 0.3
-     - -0.0057
-     - -0.0187
-     - -0.0149
-     - -0.0163
+     - 0.0184
+     - 0.0119
+     - 0.0075
+     - 0.0162
    * - Trimmed code with no load
      -
-     - 4
+     - 5
      - 63
      - 63
-     - 4
+     - 3
    * - f0 with no load, 27 C, 1.2 and 1.4 V (Hz)
      - 7840 to 8160
-     - 8011.7, 8054.2
-     - 8065.5, 8088.5
-     - 8184.8, 8220.8 (missed)
-     - 7952.5, 7974.7
+     - 7949.0, 7971.9
+     - 8071.8, 8084.2
+     - 8212.2, 8247.8 (missed)
+     - 8024.3, 8035.4
 
 The bias current and vcm are the same after either ramp. Every bench ran and
 printed its figures at every crossing. The vinv follower has no crossover at ss
-with 0 C and 1.2 V (its loop gain is -42 to -50 dB), as at slow,
-because vinv is in dropout there and follows vdd. The bench then reads 180
-degrees.
+with 0 C and 1.2 V (its loop gain is -35 to -42 dB), as at slow, because vinv
+is in dropout there and follows vdd. The bench then reads 180 degrees.
 
 Every row holds except the unloaded trim at ss with res and cap low, where the
 bank runs out. That crossing has the highest f0 of all at a given code
-(10644 Hz at code 27, against 10508 Hz at fast). The ss corner draws the poly
+(10678 Hz at code 27, against 10491 Hz at fast). The ss corner draws the poly
 wider, which lowers R by about 0.8 % on top of res low and accounts for most
-of the 1.3 % between the two. With 1 pF on lp the trim ends at code 63 with
-8041 Hz. With no load it ends there at 8207 Hz, so f0 reads 8184.8 and 8220.8
-Hz at 1.2 and 1.4 V against 8160 Hz. ff with res and cap high is the other end
-of the spread (code 1 with the load, code 4 without). Over the crossings the
-R C spread is 1.74 at code 27, against a fitted bank span of 1.75 to 1.76, so
-the bank has no room left for the 0 to 1 pF load range at that end. The case
-is listed as open.
+of the difference. With 1 pF on lp the trim ends at code 63 with 8075.5 Hz.
+With no load it ends there at 8241 Hz, so f0 reads 8212.2 and 8247.8 Hz at 1.2
+and 1.4 V against 8160 Hz. ff with res and cap high is the other end of the
+spread (code 1 with the load, code 3 without). Over the crossings the R C
+spread is 1.75 at code 27, against a fitted bank span of 1.748 to 1.756
+(``bank``, sign-off run), so the bank has no room left for the 0 to 1 pF load
+range at that end. The case is listed as open: a wider bank needs a larger
+unit against the fixed part, which makes the largest step, already out of
+reach at 1.2 %, larger still.
 
 Known limitations
 -----------------
