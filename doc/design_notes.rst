@@ -53,9 +53,10 @@ Loop targets
    The architecture (Headroom and the X loop) sizes the X loop at slow, at the
    worst Y of vcm and vcm +/- 0.25 V, for 55 dB at 1 kHz, 40 dB at 4 kHz, a
    unity-gain frequency of 0.5 MHz or more and Zx at 8 kHz under 7 kohm. They
-   are not met. Over four samples at slow the loop reaches 49.2 to 50.4 dB at 1
-   kHz, 25.8 to 27.1 dB at 4 kHz and 77 to 92 kHz (``xloop``, schematic), and
-   Zx is 65 kohm at slow (``core``, schematic, nominal). The first circuit gave
+   are not met. Over four samples at slow the loop reaches 48.7 to 50.7 dB at 1
+   kHz, 25.1 to 27.5 dB at 4 kHz and 71 to 94 kHz (``xloop``, extracted core,
+   sign-off run; 49.2 to 50.4 dB, 25.8 to 27.1 dB and 77 to 92 kHz on the
+   schematic), and Zx is 75.5 kohm at slow (``core``, extracted, nominal). The first circuit gave
    45.7 to 48.3 dB and 57 to 80 kHz. Three limits meet here. The X node has a
    pole of its own near 0.75 MHz (Rx1 against about 0.3 pF of drains, Rx1's
    poly and the EA's input). The gp and gn diodes, with the X pair and the Z
@@ -786,12 +787,29 @@ Known limitations
 Passband gain and THD under mismatch
    The error amplifier has no tail, so the loop forces Inv1 and Inv2 to the
    same output and beta follows the ratio of their transconductances. The kept
-   EA spreads the gain at 1 kHz by -0.390 to +0.560 dB over eight samples and
-   gives THD of -53.5 to -37.7 dB over four (``trim`` and ``thd``, every
-   corner), against 0.3 dB and -54 dB. The own rows ``gain_1k_mismatch`` and
+   EA spreads the gain at 1 kHz by -0.432 to +0.797 dB over eight samples and
+   gives THD of -56.4 to -34.0 dB over four (``trim`` and ``thd``, every
+   corner, extracted core, sign-off run), against 0.3 dB and -54 dB. The
+   schematic gave -0.390 to +0.560 dB and -53.5 to -37.7 dB; the extracted
+   netlist draws other thresholds for the same seeds. The own rows ``gain_1k_mismatch`` and
    ``thd_mismatch`` stay open. Error amplifier under mismatch (above) records
    the three attempts.
 
-Alpha at slow under mismatch
-   alpha is 0.950 to 0.975 over four samples at slow (``core``), against the
-   2 % of its budget. Q still holds (0.758 at worst, limit 0.781).
+Q close to its upper limit at slow
+   With alpha above 1 (equal Z units, see Alpha 3 to 7 % high) Q reaches
+   0.7794 at slow under mismatch against 0.781 (``trim``, slow sample 1,
+   extracted core, sign-off run). Nominal Q is 0.711 to 0.750 over the
+   corners.
+
+Saturation over the swing
+   Every device of the conveyor core has Vds above Vdsat with Y at vcm and
+   vcm +/- 0.25 V at every corner (operating points of the ``xloop`` deck,
+   schematic, nominal sample, read by a script that was not kept). The
+   smallest margins are 27 mV on stage A's tail at slow with Y at vcm - 0.25
+   V and 22 mV on the EA's input PMOS at fast with Y at vcm - 0.25 V.
+
+Supply current at fast
+   The macro draws 31.5 uA at tt (``supply``, sign-off run) but 43.1 uA at
+   fast (``supply`` at fast, schematic), because the EA's current follows the
+   replica and the inverters' current density rises at ff and 70 C. The
+   specification states the supply current at tt only.
