@@ -798,8 +798,8 @@ Passband gain and THD under mismatch
 Q close to its upper limit at slow
    With alpha above 1 (equal Z units, see Alpha 3 to 7 % high) Q reaches
    0.7794 at slow under mismatch against 0.781 (``trim``, slow sample 1,
-   extracted core, sign-off run). Nominal Q is 0.711 to 0.750 over the
-   corners.
+   extracted core, sign-off run). With no mismatch Q is 0.734, 0.754 and 0.730
+   at tt, slow and fast in the same run.
 
 Saturation over the swing
    Every device of the conveyor core has Vds above Vdsat with Y at vcm and

@@ -1,16 +1,19 @@
 Design review
 =============
 
-The plan, "surdo-biquad architecture", was reviewed twice, before and during
-the first circuit work. Each pass worked concrete cases through it by reading
-and arithmetic, and each finding below was then taken to the shortest
-simulation that shows it. The severity says what the case would have broken.
-The result column gives the figure of the run named there. "Sign-off run" is
-``signoff run signoff/biquad.toml`` on the commit that holds this table, and
-``core`` is ``signoff sim signoff/biquad.toml core --corner tt,slow,fast
---samples 4``. "Schematic" means that the leaf cells were simulated from their
-xschem netlists with junction areas and estimated wire loads, since no layout
-exists yet.
+The plan, "surdo-biquad architecture", was reviewed three times: before the
+first circuit, during it, and on its conveyor once it had been measured. Each
+pass worked concrete cases through it by reading and arithmetic, and each
+finding below was then taken to the shortest simulation that shows it. The
+severity says what the case would have broken. The result column gives the
+figure of the run named there. "Sign-off run" is ``signoff run`` of
+``signoff/biquad.toml`` and ``signoff/ccii_core.toml`` on the commit that holds
+this table, and ``core`` is ``signoff sim signoff/biquad.toml core --corner
+tt,slow,fast``, at the nominal sample unless the entry says otherwise.
+"Extracted core" means that the conveyor core was simulated from the
+capacitance-only extraction of its drawn layout, and the bias cells, banks and
+resistors from their xschem netlists with junction areas and estimated wire
+loads; "schematic" means that every cell was simulated from its netlist.
 
 First review
 ------------
@@ -31,7 +34,7 @@ First review
      - Every part has a transmission gate at both plates, and an off part's inner
        plates are held at vcm. Both banks are the same cell.
      - ``bank`` bench (``trim_span``) and ``trim`` bench (``f0_trimmed`` at slow
-       and fast). Span 1.750 to 1.764 at the three corners; f0 after trim 7963 to 8046 Hz over every corner, sample and supply (sign-off run, schematic).
+       and fast). Span 1.748 to 1.756 at the three corners; f0 after trim 7943 to 8050 Hz over every corner, sample and supply (sign-off run, extracted core).
    * - R2
      - Rz's poly puts about 0.46 pF on Z, so the -90 degree point reads 8006 Hz
        while the poles sit at 7826 Hz.
@@ -48,7 +51,7 @@ First review
      - Class-AB X pair at low quiescent current, every Z branch at that current
        with L of 2 um or more and 100 um2 or more per device.
      - ``core`` bench (alpha, rzo, Z noise current), rows ``noise``, ``q`` and
-       ``function``. rzo 42, 56 and 35 Mohm and Z noise current 0.77, 0.58 and 1.00 pA/rtHz at tt, slow and fast (``core``); noise 48.1, 43.2 and 51.1 uVrms; Q 0.682 to 0.758; rejection 25.7 dB at tt (sign-off run). All met, schematic.
+       ``function``. rzo 33, 39 and 31 Mohm and Z noise current 0.76, 0.61 and 0.91 pA/rtHz at tt, slow and fast (``core``, schematic, nominal); noise 44.5, 40.5 and 46.7 uVrms; Q 0.711 to 0.779; rejection 24.9 dB at tt (sign-off run, extracted core). All met.
    * - R4
      - A 40 dB loop puts about 1 H of inductance in Zx, which raises Q by 5 %,
        and the loop gain follows the rail.
@@ -56,7 +59,7 @@ First review
      - The loop is sized at slow, and the error amplifier's current is tied to
        nbias through the replica-biased rail vinv.
      - ``xloop`` bench, ``core`` bench (Zx), ``f0_trimmed`` at 1.2 and 1.4 V.
-       Over four samples, loop gain at 1 kHz 53.4 to 55.7 dB and unity gain at 140 to 199 kHz at tt, but 45.7 to 48.3 dB and 57 to 80 kHz at slow (``xloop``), and the magnitude of Zx at 8 kHz 92 kohm at slow (``core``), short of the architecture's targets (design notes). The rows it protects are met: f0 7963 to 8046 Hz at 1.2 and 1.4 V, Q at slow 0.738 nominal (sign-off run, schematic).
+       Over four samples, loop gain at 1 kHz 54.8 to 56.9 dB and unity gain at 130 to 183 kHz at tt, but 48.7 to 50.7 dB and 71 to 94 kHz at slow (``xloop``, sign-off run), and the magnitude of Zx at 8 kHz 75.5 kohm at slow (``core``, nominal), all extracted and short of the architecture's targets (design notes). The rows it protects are met: f0 7943 to 8050 Hz at 1.2 and 1.4 V, Q at slow 0.754 nominal (sign-off run, extracted core).
    * - R5
      - At slow the inverters' gm moves several times over vcm +/- 0.2 V, so the
        follower alone gives -40 to -51 dB.
@@ -64,27 +67,27 @@ First review
      - A tail on the X-stage pair, the loop sized at slow, and THD held with vin
        DC at vcm +/- 50 mV.
      - ``thd`` bench, both offsets at every corner; ``xloop`` at vcm +/- 0.25 V.
-       THD -63.4, -60.7 and -65.2 dB at tt, slow and fast, the worse offset of each (sign-off run, schematic). The first cut gave -31.7 dB at slow from vcm ripple, fixed in inv_bias (design notes).
+       THD -66.5, -59.4 and -67.8 dB at tt, slow and fast, the worse offset of each (sign-off run, extracted core). The first cut gave -31.7 dB at slow from vcm ripple, fixed in inv_bias (design notes).
    * - R6
      - With equal diode and cross-coupled inverters the Nauta load sits at its
        latch boundary, and 1.2 to 2.4 sigma of mismatch flips the gain.
      - breaks a mismatch sample
      - Inv3 and Inv6 are 0.8 of Inv4 and Inv5.
      - ``pm`` row, four samples at each corner; ``core`` bench prints the EA's
-       DC gain. The EA's DC gain stayed positive, 4.6 to 9.3 dB, over four samples at each corner (``core``), and pm is 73.6 to 86.6 degrees over twelve samples (sign-off run, schematic).
+       DC gain. The present EA keeps Inv3 and Inv6 at 8 units against 10 for Inv4 and Inv5; its DC gain is 6.2 to 7.1 dB at the three corners (``core``, schematic, nominal), and pm is 57.7 to 84.3 degrees over twelve samples (sign-off run, extracted core).
    * - R7
      - The load, Rx1's poly and Cz do not follow the MIM corner, so the fitted
        span falls under 1.70 with Cu/Cfix of 1.18 %.
      - blocks span, f0 at the ends
      - Cu/Cfix of 1/77 (1.30 %) with Cfix of 77 units, all from one unit cell.
-     - ``trim_span`` at every corner. Span 1.750 at slow, the smallest, with the 1 pF load and the fixed capacitance counted (sign-off run, schematic).
+     - ``trim_span`` at every corner. Span 1.748 at slow, the smallest, with the 1 pF load and the fixed capacitance counted (sign-off run, extracted core). At the crossing ss with res and cap low the unloaded trim runs out of codes (design notes, Crossings; listed).
    * - R8
      - The inverters' current density moves 13 times from slow to fast, so
        the margin can fall to 28 degrees at slow.
      - costs margin on pm
      - The EA current is tied to nbias, and pm is held at 50 degrees over every
        corner and both Y offsets.
-     - ``pm`` row at three corners with four samples. pm 73.6 to 80.3 degrees at fast, 80.5 to 83.0 at tt and 85.0 to 86.6 at slow over four samples each (sign-off run, schematic).
+     - ``pm`` row at three corners with four samples. pm 57.7 to 65.5 degrees at fast, 63.9 to 74.2 at tt and 79.6 to 84.3 at slow over four samples each (sign-off run, extracted core).
    * - R9
      - A linear bank steps by Cu/Cfix at code 0 and spans at most 1 + 63
        Cu/Cfix, so a step under 1 % caps the span at 1.63 against 1.70.
@@ -97,7 +100,7 @@ First review
        a 1 ms ramp.
      - startup row
      - The row times from vdd crossing 95 % of its final value.
-     - ``startup`` bench, ramps of 1 us and 1 ms. Settling 0 to 16.8 us for both ramps at every corner (sign-off run, schematic).
+     - ``startup`` bench, ramps of 1 us and 1 ms. Settling 0 to 17.1 us for both ramps at every corner (sign-off run, extracted core).
 
 Second review
 -------------
@@ -127,7 +130,7 @@ Second review
      - Trim is made with the final load on lp, and the datasheet allows
        0.1 pF of change after it. The trim bench runs with 0 and 1 pF.
      - Row ``f0_trimmed_unloaded`` (own row) beside ``f0_trimmed``.
-       With no load the trim gives 7957 to 8089 Hz at 1.2 and 1.4 V at every corner. The bank is used end to end: slow with 1 pF trims to code 2, fast with no load to code 63 at 8077 Hz (sign-off run, schematic).
+       With no load the trim gives 7949 to 8084 Hz at 1.2 and 1.4 V at every corner. The bank is used end to end: slow with 1 pF trims to code 2, fast with no load to code 63 at 8078 Hz (sign-off run, extracted core).
    * - S3
      - A bias that never starts settles at a dead level soon after vdd reaches
        95 %, so the start-up row passes.
@@ -135,7 +138,7 @@ Second review
      - The startup bench prints no settling time below 0.1 uA, and the settled
        bias current and vcm are held in bands around the running point.
      - Rows ``startup_ibias`` and ``startup_vcm`` (own rows), both ramps.
-       Bias unit current 0.190 to 0.342 uA and vcm 0.499 to 0.532 V after both ramps at every corner, inside the bands (sign-off run, schematic).
+       Bias unit current 0.190 to 0.342 uA and vcm 0.488 to 0.518 V after both ramps at every corner, inside the bands (sign-off run, extracted core).
    * - S4
      - The vcm buffer had no stability check and its pin no load limit, and an
        integrator may add 20 to 100 pF.
@@ -143,4 +146,97 @@ Second review
      - The vcm pin is specified for 0 to 100 pF and up to 1 uA DC. The buffer
        and the vinv follower each have a phase-margin bench.
      - Rows ``vcm_pm`` and ``vinv_pm`` (own rows), four samples at each
-       corner. vcm buffer 66.8 to 71.4 degrees and vinv follower 86.6 degrees or more (180 degrees in dropout at slow, where its loop gain stays under 1) over twelve samples each (sign-off run, schematic).
+       corner. vcm buffer 65.6 to 69.3 degrees and vinv follower 77.7 degrees or more (180 degrees in dropout at slow, where its loop gain stays under 1) over twelve samples each (sign-off run, extracted core).
+
+Review of the conveyor after the first circuit
+----------------------------------------------
+
+The first circuit was measured at every corner with mismatch, and its error
+amplifier was revised on paper to a tailed pair. A pass by reading and
+arithmetic broke that revision (R11 to R14), and runs of the first circuit and
+a fresh set-up gave R15 to R18. "Sign-off run" here is ``signoff run`` of both
+configurations on the commit that holds this table, where the conveyor core is
+the extraction of its drawn layout and the bias cells and banks are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its present result
+   * - R11
+     - A tail under the two input inverters leaves one half off for part of
+       every cycle over vcm +/- 0.25 V, and every offset referred through the
+       halved gm appears at X as a step near -59 dB.
+     - THD on ordinary samples
+     - The tailed revision is withdrawn; the error amplifier stays
+       inverter-based and untailed.
+     - Own row ``thd_mismatch``, four samples at each corner: -56.4 to -34.0
+       dB against -54 dB, open after three recorded attempts (sign-off run,
+       extracted).
+   * - R12
+     - The input area that the tailed pair's handover needs puts 4.5 to 6.5 pF
+       on X and a pole below the loop's crossover.
+     - pm
+     - Withdrawn with R11. The kept EA's input capacitance on X is held under
+       0.5 pF.
+     - 0.13 to 0.18 pF at tt, slow and fast, from an AC run of the current into
+       the EA's x input (scratch deck, schematic). Row ``pm``: 57.7 to 84.3
+       degrees over four samples at each corner (sign-off run, extracted).
+   * - R13
+     - Tailed PMOS inputs have about 3 mV across them at fast with Y at vcm -
+       0.25 V.
+     - THD at fast
+     - Withdrawn with R11; every stage stays in saturation over vcm +/- 0.25 V.
+     - Operating points of the ``xloop`` deck at the three Y points and three
+       corners (schematic, nominal): every core device has Vds above Vdsat,
+       the least by 22 mV (EA input PMOS at fast, vcm - 0.25 V).
+   * - R14
+     - THD at 4 kHz needs about 46 dB of loop gain at 4 kHz, and the first
+       circuit had 25 dB at slow.
+     - own 4 kHz row, stretch
+     - Loop targets at the worst Y, and THD at 4 kHz as the stretch row
+       ``thd_4k``.
+     - ``xloop`` prints the loop gain at 4 kHz: 25.1 to 27.5 dB at slow over
+       four samples. ``thd_4k``: -40.7 to -38.0 dB, unmet and printed (sign-off
+       run, extracted). The loop targets stay unmet after three recorded
+       attempts (design notes, X loop attempts).
+   * - R15
+     - Mismatch between the EA's halves turns the common-mode swing into gain
+       error and distortion.
+     - THD and gain on real parts
+     - Matching-first unit inverters (PMOS at twice the NMOS area), the Nauta
+       load and inputs in common centroid with dummies in the drawn core, and
+       three recorded attempts.
+     - Own rows ``gain_1k_mismatch`` (eight samples) and ``thd_mismatch``
+       (four samples) at every corner: -0.43 to +0.80 dB and -56.4 to -34.0
+       dB, both open and listed with the attempts (sign-off run, extracted).
+   * - R16
+     - Near the top of the swing at slow the EA's gain falls and the X pair's
+       peak current is only twice its quiescent current.
+     - in-band THD at full scale
+     - A class-AB X pair driven by an inverter on vinv split at its drains;
+       loop targets at the worst Y.
+     - ``core`` bench, nominal: the X pair sinks 3.0 to 3.9 uA and sources 4.4
+       to 8.6 uA before x leaves y by 20 mV, from 0.13 to 0.24 uA quiescent
+       (extracted). ``xloop`` at slow: 48.7 to 50.7 dB at 1 kHz and 71 to 94
+       kHz, short of 55 dB and 0.5 MHz (sign-off run, extracted).
+   * - R17
+     - In a drawn core the X pair's drains and the EA's x input are one net, so
+       the loop cannot be broken on the extraction.
+     - pm on the extraction
+     - The core brings out x and xs, joined by one wire in biquad_lp; the
+       xloop deck breaks the loop between them.
+     - Row ``pm_core`` of ``signoff/ccii_core.toml``: 57.7 to 84.3 degrees
+       over four samples at each corner, DRC clean in both decks and an LVS
+       match (sign-off run, extracted). The planted crossed pair fails lvs.
+   * - R18
+     - ``make response`` stops on a missing matplotlib on a fresh machine.
+     - set-up
+     - ``requirements.txt``; both README commands install from it, and
+       ``.ci/run`` runs both.
+     - ``.ci/run``, which CI runs on a clean clone with an empty HOME for
+       every landing; it runs ``make response`` and then ``make test``.

@@ -21,7 +21,14 @@ With an ideal conveyor the response is
 lp/vin = 1 / (s^2 C1 C1z Rx1 Rz + s (C1 + C1z) Rx1 + 1), so Q = 0.5 sqrt(Rz/Rx1)
 rests on a resistor ratio and the bank moves f0 alone. Rx1 is eight and Rz
 sixteen segments of one 87.9 kohm res_high_po unit, and each bank is 77 fixed
-and 63 switched units of one 0.18 pF cap_mim_m3_1 cell.
+and 63 switched units of one 0.18 pF cap_mim_m3_1 cell. The X stage drives the
+X pair class AB from an inverter on the EA's rail split at its drains, so the
+pair idles at 0.13 to 0.24 uA and delivers 3.0 to 8.6 uA either way (`core`
+bench at the three corners, extracted and schematic). The conveyor core is
+drawn (`layout/ccii_core.tcl`, below); the resistors, banks and bias stay
+schematic with estimated wire loads.
+
+![Conveyor core layout](doc/ccii_core.png)
 
 ## Pins
 
@@ -35,61 +42,83 @@ and 63 switched units of one 0.18 pF cap_mim_m3_1 cell.
 
 ## Results
 
-Every figure below is from `signoff run signoff/biquad.toml` on this commit (its
-`spec/table.md` and `spec/values.csv` in `build/signoff/biquad/`), over the corners tt
-(1.3 V, 27 C), slow (ss, res and cap high, 1.2 V, 0 C) and fast (ff, res and cap low,
-1.4 V, 70 C). Every figure is from the schematic: the leaf cells' xschem netlists with
-junction areas and estimated wire loads, since the conveyor core is not drawn yet. Open
-rows are listed with their reasons in `signoff/pending`.
+Every figure below is from `signoff run signoff/biquad.toml` and `signoff run
+signoff/ccii_core.toml` on this commit (`spec/table.md` and `spec/values.csv`
+in `build/signoff/biquad/` and `build/signoff/ccii_core/`), over the corners tt
+(1.3 V, 27 C), slow (ss, res and cap high, 1.2 V, 0 C) and fast (ff, res and
+cap low, 1.4 V, 70 C), unless the row names another run. "Extracted" means that
+the conveyor core is Magic's capacitance-only extraction of the drawn layout
+while the bias cells, banks and resistors are their schematics with junction
+areas and estimated wire loads; every bench of both configurations runs that
+way. Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Measured | Status |
 |---|---|---|---|
-| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7963 to 8046 Hz | met, schematic |
-| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7781 to 8155 Hz | met, schematic |
-| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.682 to 0.758 | met, schematic |
-| Gain at 1 kHz, every corner | -0.3 to 0.3 dB | -0.019 to -0.003 dB | met, schematic |
-| Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.74 to +0.81 dB | open, schematic |
-| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -65.2 to -60.7 dB | met, schematic |
-| Output noise, 100 Hz to 8 kHz | 60 uVrms at most | 43.2 to 51.1 uVrms | met, schematic |
-| X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 73.6 to 86.6 degrees | met, schematic |
-| Supply current at tt, idle | 40 uA at most | 30.9 uA | met, schematic |
-| Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.750 to 1.764 | met, schematic |
-| Largest trim step, codes 0 to 1 | 1 % at most | 1.195 to 1.221 % | open, schematic |
-| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 25.7 dB | met, schematic |
-| Rejection, untrimmed, every corner | 16 dB at least | 20.9 to 30.6 dB | met, schematic |
-| Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 16.8 us | met, schematic |
-| Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.499 to 0.532 V | met, schematic |
-| vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 66.8 and 86.6 degrees at worst | met, schematic |
-| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7957 to 8089 Hz | met, schematic |
+| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7943 to 8050 Hz | met, extracted |
+| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7760 to 8155 Hz | met, extracted |
+| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.711 to 0.779 | met, extracted |
+| Gain at 1 kHz, every corner | -0.3 to 0.3 dB | 0.011 to 0.021 dB | met, extracted |
+| Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.43 to +0.80 dB | open, extracted |
+| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -67.8 to -59.4 dB | met, extracted |
+| THD at 1 kHz, every corner and 4 samples (own row) | -54 dB at most | -56.4 to -34.0 dB | open, extracted |
+| THD, 400 mVpp out at 4 kHz (own stretch row) | -54 dB at most | -40.7 to -38.0 dB | unmet, stretch, extracted |
+| Output noise, 100 Hz to 8 kHz | 60 uVrms at most | 40.5 to 46.7 uVrms | met, extracted |
+| X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 57.7 to 84.3 degrees | met, extracted |
+| X-loop phase margin of the drawn core alone (pm_core), 4 samples | 50 degrees at least | 57.7 to 84.3 degrees | met, extracted; DRC clean in KLayout and Magic, LVS match |
+| Supply current at tt, idle | 40 uA at most | 31.5 uA | met, extracted |
+| Supply current at fast, idle (no row) | | 43.1 uA | `signoff sim ... supply --corner fast --schematic` |
+| Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.748 to 1.756 | met, schematic banks |
+| Largest trim step, codes 0 to 1 | 1 % at most | 1.193 to 1.208 % | unmet, out of reach after three recorded banks |
+| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 24.9 dB | met, extracted |
+| Rejection, untrimmed, every corner | 16 dB at least | 20.4 to 29.3 dB | met, extracted |
+| Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 17.1 us | met, extracted |
+| Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.488 to 0.518 V | met, extracted |
+| vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 65.6 and 77.7 degrees at worst | met, extracted |
+| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7949 to 8084 Hz | met, extracted |
 | Model against transistors, trim on the model, dynamic range | 2 %, 7840 to 8160 Hz, 72 dB | not built | open |
 
-At tt the untrimmed filter sits at 7930 Hz at the nominal code 27. The trim
-picks code 26, which gives 8003 Hz with Q 0.707 and -0.013 dB at 1 kHz
+The X loop at slow, the worst of Y at vcm and vcm +/- 0.25 V, reaches 48.7 to
+50.7 dB at 1 kHz, 25.1 to 27.5 dB at 4 kHz and a crossover of 71 to 94 kHz over
+four samples (extracted, `xloop` in the sign-off run), short of the
+architecture's 55 dB, 40 dB and 0.5 MHz; `doc/design_notes.rst` gives the
+reasons and the three attempts.
+
+At tt the untrimmed filter sits at 7936 Hz at the nominal code 27. The trim
+picks code 26, which gives 8009 Hz with Q 0.734 and 0.015 dB at 1 kHz
 (`trim` bench at tt in the same run). The plot below is from `make response`.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
 ## Use
 
-Two commands run the design. The first trims the filter at tt, prints its f0
-and Q and the 1 kHz against 32 kHz rejection from power-up, and plots the
-trimmed response as `doc/response_tt.png`:
+Two commands run the design. The first installs the Python packages of
+`requirements.txt`, trims the filter at tt, prints its f0 and Q and the 1 kHz
+against 32 kHz rejection from power-up, and plots the trimmed response as
+`doc/response_tt.png`:
 
     make response
 
 The second is the test command. It builds every netlist from the xschem
-sources, runs the project's own tests (the response fit, the tone and THD
-measurement and the trim procedure), then the whole sign-off:
+sources and the conveyor core's layout from its Magic script, runs the
+project's own tests (the response fit, the tone and THD measurement, the trim
+procedure and the generated schematics), then the whole sign-off of the drawn
+core and of the macro:
 
     make test
 
-The project needs these tools on the PATH, none of which it installs itself:
+Both work on a fresh clone with an empty HOME, and `.ci/run` runs both. The
+project needs these tools on the PATH, none of which it installs itself:
 `signoff`, the sign-off command, which runs every bench at every corner and
-holds each figure to the specification; ngspice, xschem and Magic; and the sky130A PDK
-under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the list of open items,
-`signoff/pending`, which `.ci/run` prints first. Python 3 with NumPy and pytest
-runs the model and the tests, and matplotlib draws the plot.
+holds each figure to the specification; ngspice, xschem and Magic; and the
+sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
+open items, `signoff/pending`, which `.ci/run` prints first. Python 3 runs the
+model and the tests; `make response` and `make test` install NumPy, pytest and
+matplotlib from `requirements.txt`.
+
+`make crossings` runs each block's shortest bench once at four crossings of the
+corners' ranges (ss at 1.4 V, ff at 1.2 V, and each with the passives at the
+other end), outside CI; `doc/design_notes.rst` records its results.
 
 ## Files
 
@@ -101,7 +130,7 @@ runs the model and the tests, and matplotlib draws the plot.
 | `benches/` | ngspice decks and the Python benches that trim first |
 | `model/` | the response fit, the trim procedure, the tone and THD measurement and the biquad's equations |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the open items |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes, the trim-step attempt records and plots |
 | `tests/` | unit tests, and the planted faults in `tests/faults/` |
 
 ## Trim
@@ -115,13 +144,13 @@ and mismatch sample.
 
 The trim bench prints f0 at the nominal code before the trim and at the chosen
 code after it, both at 27 C and 1.3 V. Over eight mismatch samples in the
-sign-off run (schematic):
+sign-off run (extracted core):
 
 | Corner | Before trim, code 27 | After trim |
 |---|---|---|
-| tt | 7921 to 7941 Hz (6.9 Hz sigma) | 7994 to 8014 Hz (7.1 Hz sigma) |
-| slow | 6192 to 6209 Hz (6.7 Hz sigma) | 8003 to 8032 Hz (11.5 Hz sigma) |
-| fast | 10496 to 10522 Hz (8.2 Hz sigma) | 7974 to 8027 Hz (23.3 Hz sigma) |
+| tt | 7907 to 7973 Hz (23.7 Hz sigma) | 7973 to 8036 Hz (22.8 Hz sigma) |
+| slow | 6196 to 6246 Hz (18.9 Hz sigma) | 7960 to 8043 Hz (27.9 Hz sigma) |
+| fast | 10457 to 10538 Hz (29.6 Hz sigma) | 7989 to 8027 Hz (13.8 Hz sigma) |
 
 After the trim the spread is set by the code step of about 1.2 %, since each
 sample lands on its own code.
