@@ -1,13 +1,14 @@
 Design notes
 ============
 
-These notes keep what went wrong on the way to the first transistor-level
-circuit, why, and what was changed. Figures are from the schematic (xschem
-netlists with junction areas and estimated wire loads) and name the bench and
-corner that made them: a bench name such as ``core`` marks a run of ``signoff
-sim signoff/biquad.toml BENCH`` at the state of the design that the note
-describes, and "sign-off run" marks ``signoff run signoff/biquad.toml`` on the
-present commit. Figures from a prototype deck that was not kept say so. Corners
+These notes keep what went wrong on the way to the present circuit, why, and
+what was changed. Each figure names the bench and corner that made it and
+whether it came from the schematic (xschem netlists with junction areas and
+estimated wire loads) or the extracted core (the conveyor core extracted from
+its drawn layout, with the other cells as schematics): a bench name such as
+``core`` marks a run of ``signoff sim signoff/biquad.toml BENCH`` at the state
+of the design that the note describes, and "sign-off run" marks ``signoff
+run`` of both configurations on the present commit. Figures from a prototype deck that was not kept say so. Corners
 are tt (1.3 V, 27 C), slow (ss, res and cap high, 1.2 V, 0 C) and fast (ff, res
 and cap low, 1.4 V, 70 C).
 
@@ -46,8 +47,8 @@ Error amplifier current
    inverters, carries 8 IB (about 2 uA at tt). The error amplifier holds 46 units
    (Inv1 and Inv2 five each, Inv4 and Inv5 ten each, Inv3 and Inv6 eight each),
    so it draws 18 to 24 uA at tt over eight samples (``core``) instead of the
-   12 uA of the block table. The macro draws 32.2 uA at tt against 40 uA
-   (``supply``, tt).
+   12 uA of the block table. The macro draws 31.5 uA at tt against 40 uA
+   (``supply``, tt, sign-off run, extracted core).
 
 Loop targets
    The architecture (Headroom and the X loop) sizes the X loop at slow, at the
