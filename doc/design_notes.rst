@@ -28,7 +28,7 @@ X stage
    of the gp diode and the PMOS half pushes current into the gn diode. Each
    diode is three units of the X-pair device, so the X pair runs at a third of
    stage B's current. Compensation is 17 pF from v1 to vss and 17 pF from v1
-   to vinv, both behind 16 kohm of res_high_po (a lead zero near 0.55 MHz).
+   to vinv, both behind 16 kohm of res_high_po (a lead zero near 0.28 MHz).
 
 X pair current
    At its trip point the split inverter carries what an inverter on vinv

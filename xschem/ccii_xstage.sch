@@ -104,8 +104,9 @@ C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R1 W=1.41 L=70.0 model=res_hi
 C {devices/lab_pin.sym} 400 870 2 0 {name=l57 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 400 930 2 0 {name=l58 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {16 kohm: a lead zero near 0.55 MHz for the margin
-with Y at vcm + 0.25 V, where the EA's gain is highest} 440 880 0 0 0.2 0.2 {}
+T {16 kohm against the 34 pF of C1 and C2: a lead zero near
+0.28 MHz for the margin with Y at vcm + 0.25 V, where the
+EA's gain is highest} 440 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C1 W=92.0 L=92.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1070 2 0 {name=l60 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 400 1130 2 0 {name=l61 sig_type=std_logic lab=vss}
@@ -217,4 +218,5 @@ C {devices/lab_pin.sym} 2820 570 2 0 {name=l133 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2820 600 2 0 {name=l134 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 630 2 0 {name=l135 sig_type=std_logic lab=vss}
 T {100 um2 at L = 5 in two units of 10/5, the unit
-of every device that reaches Z; 0.1 to 0.2 uA quiescent} 2580 650 0 0 0.2 0.2 {}
+of every device that reaches Z; 0.13 to 0.24 uA quiescent
+over the corners} 2580 650 0 0 0.2 0.2 {}
