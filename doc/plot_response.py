@@ -15,7 +15,7 @@ frequency, response = data[:, 0], data[:, 1] + 1j * data[:, 2]
 butterworth = 1 / (1 - (frequency / 8000) ** 2 + 1j * np.sqrt(2) * frequency / 8000)
 
 figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2), dpi=100)
-magnitude.semilogx(frequency, 20 * np.log10(abs(response)), label="macro, schematic, tt")
+magnitude.semilogx(frequency, 20 * np.log10(abs(response)), label="macro, extracted core, tt")
 magnitude.semilogx(frequency, 20 * np.log10(abs(butterworth)), "--", label="Butterworth, 8 kHz")
 magnitude.set_ylabel("lp / vin (dB)")
 magnitude.set_ylim(-50, 5)
