@@ -54,13 +54,13 @@ test: netlists layout requirements
 	signoff run signoff/biquad.toml
 
 # the filter at tt, trimmed, and its response plot
-response: netlists requirements
+response: netlists layout requirements
 	signoff sim signoff/biquad.toml response function --corner tt -j $(JOBS)
 	$(PYTHON) doc/plot_response.py build/signoff/biquad.sim.response+function/spec/response/tt/response.txt doc/response_tt.png
 
 # each block's shortest bench at the crossings of the corners' ranges, nominal sample, outside CI
 CROSSINGS := slow_1v4,fast_1v2,ss_passives_low,ff_passives_high
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	signoff sim benches/crossings.toml startup xloop vcmloop vinvloop trim --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/runs > build/crossings/figures.txt 2>&1; \
