@@ -27,11 +27,11 @@ with Fixture(os.environ.get("SIGNOFF_DIR", "build/thd"), extra=["vsource src vcm
     # drive for 400 mVpp at lp, from the trimmed gain at the tone
     peak_in = OUTPUT_PEAK / 10 ** (fixture.gain_db(frequency) / 20)
     stop = 2e-3 + PERIODS / frequency
+    step = min(1e-6, 1 / (100 * frequency))
     results = []
     for offset in OFFSETS:
         # tighter tolerances keep the integrator's own distortion well under -54 dB
         # the offset goes into the sine itself, since a source's dc value does not reach a transient
-        step = min(1e-6, 1 / (100 * frequency))
         data = fixture.table("v(lp)", f"alter @vsource[sin] = [ {offset} {peak_in:.6f} {frequency:g} ]",
                              "option reltol=1e-4", "option vntol=1e-7", f"tran {step:g} {stop:g} 0 {step:g}")
         results.append(thd_db(data[:, 0], data[:, 1], frequency, PERIODS))

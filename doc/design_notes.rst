@@ -334,6 +334,24 @@ vinv rail impedance peak
    loop there. The rail now has 31 pF. A damping resistor in series with the
    rail capacitor did not help.
 
+make response on a fresh clone
+   Once the core was listed with its layout, the response bench needed the
+   joined core netlist that ``make layout`` writes, and ``make response`` on a
+   fresh clone stopped with no such file. ``make response`` and ``make
+   crossings`` now build the layout first, as ``make test`` does.
+
+Stale core netlist while designing
+   The core's schematic for signoff is ``build/layout/ccii_core.spice``, which
+   ``make netlists`` alone does not rewrite, so a run after editing a leaf cell
+   simulated the previous X stage. Rebuild it with ``make layout`` (or that
+   file's own target) before any run.
+
+Peak-current sweep read no current
+   The first version of the ``core`` bench's DC sweep asked ngspice for the
+   swept source's current by name, which a DC sweep of a current source does
+   not provide, and then printed nothing. The load now runs through a 0 V
+   source whose branch current the sweep reads.
+
 X loop attempts
    Each attempt below was measured with ``xloop`` at every corner, four
    samples, on the schematic.

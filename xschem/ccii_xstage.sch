@@ -124,6 +124,8 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=l64 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1220 270 2 0 {name=l65 sig_type=std_logic lab=vinv}
 C {devices/lab_pin.sym} 1220 300 2 0 {name=l66 sig_type=std_logic lab=vinv}
 C {devices/lab_pin.sym} 1220 330 2 0 {name=l67 sig_type=std_logic lab=gn}
+T {PMOS half at twice MBN's width, the EA's own
+P to N ratio, so both halves trip together} 1180 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MBN L=4 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l68 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1220 570 2 0 {name=l69 sig_type=std_logic lab=gp}
