@@ -23,8 +23,9 @@ rests on a resistor ratio and the bank moves f0 alone. Rx1 is eight and Rz
 sixteen segments of one 87.9 kohm res_high_po unit, and each bank is 77 fixed
 and 63 switched units of one 0.18 pF cap_mim_m3_1 cell. The X stage drives the
 X pair class AB from an inverter on the EA's rail split at its drains, so the
-pair idles at 0.13 to 0.24 uA and delivers 3.0 to 8.6 uA either way (`core`
-bench at the three corners, extracted and schematic). The conveyor core is
+pair idles at 0.13 to 0.24 uA (operating point of the `xloop` deck, schematic)
+and delivers 3.0 to 8.6 uA either way (`core` bench at the three corners,
+extracted core). The conveyor core is
 drawn (`layout/ccii_core.tcl`, below); the resistors, banks and bias stay
 schematic with estimated wire loads.
 
