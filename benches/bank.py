@@ -6,8 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.spice import Fixture  # noqa: E402
-from model.trim import f0_of  # noqa: E402
+from benches.spice import Fixture  # noqa: E402
+from benches.trim import f0_of  # noqa: E402
 
 with Fixture(os.environ.get("SIGNOFF_DIR", "build/bank"), extra=["vsource src vcm dc 0 ac 1"]) as fixture:
     f0 = {}

@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.spice import Fixture  # noqa: E402
-from model.trim import f0_of, trim_fixture  # noqa: E402
+from benches.spice import Fixture  # noqa: E402
+from benches.trim import f0_of, trim_fixture  # noqa: E402
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/response"))
 with Fixture(folder, extra=["vsource src vcm dc 0 ac 1"]) as fixture:

@@ -10,8 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.spectrum import thd_db  # noqa: E402
-from model.spice import Fixture  # noqa: E402
-from model.trim import trim_fixture  # noqa: E402
+from benches.spice import Fixture  # noqa: E402
+from benches.trim import trim_fixture  # noqa: E402
 
 OFFSETS = (0.05, -0.05)
 PERIODS = 4

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from model.trim import BITS
+
 ROOT = Path(__file__).resolve().parents[1]
-BITS = 6
-NOMINAL_CODE = 27
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"is not available|Undefined parameter|Unable to open|could not find|singular matrix", re.I)
 

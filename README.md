@@ -140,7 +140,7 @@ The production trim runs at 27 C and 1.3 V with the final load on lp. It fits
 f0 at codes 16 and 48 from the complex response between 0.3 f0 and 3 f0, takes
 1/f0 as a straight line in the code, measures the code nearest 8 kHz and its
 neighbour on the far side of the target, and keeps the closer. The procedure is
-`model/trim.py`, and the trim bench runs it on the transistors at every corner
+`model/trim.py`, and the trim bench (`benches/trim.py`) runs it on the transistors at every corner
 and mismatch sample.
 
 The trim bench prints f0 at the nominal code before the trim and at the chosen
