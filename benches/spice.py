@@ -1,4 +1,4 @@
-"""One ngspice session on the macro in its bench fixture, driven through a pipe."""
+"""ngspice sessions driven through a pipe: any deck, and the macro in its bench fixture."""
 
 import os
 import re
@@ -27,16 +27,15 @@ def bits(code):
 class Session:
     """ngspice in pipe mode. Every command batch ends with a marker, and any error line raises."""
 
-    def __init__(self, folder, header, netlist, lines, log_name="session.log"):
+    def __init__(self, folder, header, netlist, includes, lines, log_name="session.log", title="fixture"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        deck = self.folder / "fixture.sp"
+        deck = self.folder / f"{title}.sp"
         deck.write_text("\n".join([
-            "* macro in its bench fixture",
+            f"* {title}",
             f'.include "{header}"',
             f'.include "{netlist}"',
-            f'.include "{ROOT}/spice/biquad_lp.spice"',
-            f'.include "{ROOT}/benches/fixture.spice"',
+            *[f'.include "{ROOT / name}"' for name in includes],
             *lines,
             ".end", ""]))
         self.log = open(self.folder / log_name, "w")
@@ -105,7 +104,7 @@ class Fixture(Session):
         lines = ["vdd vdd 0 {vdd}", *[f".param b{bit}=0" for bit in range(BITS)], *extra]
         if "SIGNOFF_CLOAD" in os.environ:
             lines.append(f".param cload={os.environ['SIGNOFF_CLOAD']}")
-        super().__init__(folder, header, netlist, lines, log_name)
+        super().__init__(folder, header, netlist, ["spice/biquad_lp.spice", "benches/fixture.spice"], lines, log_name)
         self.vdd = float(os.environ.get("SIGNOFF_VDD", 1.3))
         self.temp = float(os.environ.get("SIGNOFF_TEMP", 27))
         self.code = None
