@@ -153,6 +153,24 @@ def describe(model, extra):
     }
 
 
+def records():
+    """The trim on the model alone, from block runs at 27 C and 1.3 V, for the long trim records."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    load = spice_number(os.environ.get("SIGNOFF_CLOAD", "1p"))
+    with Blocks(folder / "blocks") as blocks:
+        model, extra = characterise(blocks, TRIM_VDD, TRIM_TEMP, load)
+    code, steps = trim(lambda code: model_f0(model, code)["f0_hz"])
+    before, after = model_f0(model, NOMINAL_CODE), model_f0(model, code)
+    (folder / "model.json").write_text(json.dumps({
+        "corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
+        "trim": describe(model, extra), "code": code, "f0_before_hz": before["f0_hz"], "f0_after_hz": after["f0_hz"],
+        "q_after": after["q"], "trim_steps": {str(key): value for key, value in steps.items()}}, indent=1))
+    print(f"f0_before_hz = {before['f0_hz']:.2f}")
+    print(f"code = {code}")
+    print(f"f0_after_hz = {after['f0_hz']:.2f}")
+    print(f"q_after = {after['q']:.4f}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.3))
@@ -186,9 +204,12 @@ def main():
         noise = fixture.value("onoise_total", f"noise v(lp) vsource dec 20 {NOISE_START} {NOISE_STOP}")
 
     (folder / "model.json").write_text(json.dumps({
-        "corner": describe(corner_model, corner_extra), "trim": describe(trim_model, trim_extra),
+        "corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"), "vdd": vdd, "temp": temp,
+        "model": describe(corner_model, corner_extra), "trim": describe(trim_model, trim_extra),
         "code": code, "trim_steps": {str(key): value for key, value in steps.items()},
-        "f0_model_transistors": {str(key): value for key, value in errors.items()}}, indent=1))
+        "f0_model_transistors": {str(key): value for key, value in errors.items()},
+        "q": [fitted["q"], transistors["q"]], "gain_1k_db": [20 * math.log10(abs(trimmed.response([1000.0])[0])), gain],
+        "noise_uvrms": [trimmed.noise_vrms() * 1e6, noise * 1e6], "trim_f0_hz": transistors["f0_hz"]}, indent=1))
 
     for name, value in describe(corner_model, corner_extra).items():
         print(f"{name} = {value:.6g}")
@@ -210,7 +231,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        records() if sys.argv[1:] == ["--records"] else main()
     except (ModelError, SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
