@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := build/xschem/ccii_ea.spice build/xschem/ccii_xstage.spice build/xschem/ccii_zmirror.spice
 
-.PHONY: all netlists layout picture requirements test response crossings clean
+.PHONY: all netlists layout picture requirements test response crossings trim-records clean
 
 all: netlists layout
 
@@ -65,6 +65,16 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml startup xloop vcmloop vinvloop trim --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/runs > build/crossings/figures.txt 2>&1; \
 	  status=$$?; cat build/crossings/figures.txt; exit $$status
+
+# the production trim on the model over 200 samples a corner, and the model against the transistors
+# on the eight samples that the sign-off run draws, outside CI
+trim-records: netlists layout requirements
+	@mkdir -p build/records
+	signoff sim benches/records.toml model_blocks --corner tt,slow,fast --samples 200 -j $(JOBS) \
+	  --out build/records/blocks > build/records/blocks.txt 2>&1; status=$$?; tail -5 build/records/blocks.txt; exit $$status
+	signoff sim benches/records.toml model --corner tt,slow,fast --samples 8 -j $(JOBS) \
+	  --out build/records/agreement > build/records/agreement.txt 2>&1; status=$$?; tail -8 build/records/agreement.txt; exit $$status
+	$(PYTHON) benches/trim_records.py build/records doc/trim_records.rst doc/trim_records.png
 
 clean:
 	rm -rf build

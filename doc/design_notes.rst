@@ -475,6 +475,35 @@ THD offsets read the same
    transient never sees, so both offsets gave -47.76 dB. The offset now goes
    into the sine itself.
 
+Error-and-noise model
+~~~~~~~~~~~~~~~~~~~~~
+
+Model f0 low with lumped resistor strings
+   The first model took each resistor string as R with half its poly
+   capacitance at each end, and read f0 0.7 to 1.0 % below the transistors
+   at codes 0, 27 and 63 (model bench at tt, extracted core), and 0.65 to
+   1.2 % below with an ideal conveyor in its place (a scratch script that was
+   not kept). A uniform RC line's series branch is not a pure resistor: to first
+   order it is R + sR^2C/6, which is 0.30 H in Rz at tt, 15 kohm at 8 kHz. The
+   model bench now reads R and L of each string's series branch from its own
+   run (``-1/Y21`` at 8 kHz), and the error fell to 0.16 to 0.23 % over the
+   three corners (model bench, extracted core).
+
+X current copied to Z is not only capacitive
+   With Y driven and no current out of X, Z still carries about 40 nS times
+   Vx in phase with it, besides the capacitive part (model bench, tt). That is
+   the X pair's own output conductance: the loop cancels its current at the
+   pair's gates, which the copies share, so Z sees it with the opposite sign.
+   The model first held only Cx. It now carries gx beside Cx, and with beta,
+   Zx, alpha, gx + sCx and Yz it describes the core's three ports exactly at
+   each frequency before the first-order fits. The fits alone move f0 by
+   0.04 to 0.06 % against the tabulated port data (the same scratch script, tt).
+
+Bench shadowed the model package
+   A bench script named ``benches/model.py`` put its own folder first on
+   Python's path, so ``import model`` found the script and failed on a
+   circular import. It is ``benches/model_bench.py``.
+
 Error amplifier under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
