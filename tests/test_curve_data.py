@@ -1,0 +1,214 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from doc.curve_data import (CurveDataError, read_f0_code, read_figures, read_limits, read_noise_density,
+                            read_response, read_samples)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+ROWS = ["gain_1k_mismatch", "thd_mismatch"]
+
+
+def altered(tmp_path, case, old, new):
+    text = (CASES / case).read_text()
+    assert old in text
+    path = tmp_path / case
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# response.txt
+
+def test_response_known_answer():
+    curve = read_response(CASES / "response.txt")
+    assert (curve["code"], curve["f0_hz"], curve["q"]) == (26, 8008.7, 0.7337)
+    assert curve["frequency"].tolist() == [100, 1000, 8000]
+    assert abs(curve["response"][1]) == pytest.approx(1.0)
+    assert np.angle(curve["response"][2], deg=True) == pytest.approx(-90)
+
+
+@pytest.mark.parametrize("old, new", [
+    (", Q 0.7337", ""),
+    ("code 26", "code 64"),
+    ("f0 8008.7 Hz", "f0 8O08.7 Hz"),
+    ("6.000000e-01 -8.000000e-01", "6.000000e-01 nan"),
+    ("1.000000e+03 6", "1.000000e+05 6"),
+    ("-8.000000e-01", ""),
+])
+def test_garbled_response_fails(tmp_path, old, new):
+    with pytest.raises(CurveDataError):
+        read_response(altered(tmp_path, "response.txt", old, new))
+
+
+def test_missing_or_empty_response_fails(tmp_path):
+    with pytest.raises(CurveDataError):
+        read_response(tmp_path / "response.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(CurveDataError):
+        read_response(tmp_path / "empty.txt")
+
+
+# noise_density.txt
+
+def test_noise_density_known_answer():
+    curve = read_noise_density(CASES / "noise_density.txt")
+    assert curve["code"] == 2
+    assert (curve["density"] * 1e9).tolist() == pytest.approx([1250, 450, 500])
+    assert curve["frequency"][-1] == pytest.approx(7943.282)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("4.500000e-07", "-4.500000e-07"),
+    ("4.500000e-07", "0"),
+    ("(V/rtHz)", "(V^2/Hz)"),
+    ("; code 2", ""),
+    ("1.000000e+03 4.5", "1.000000e+02 4.5"),
+    ("4.500000e-07", "4.500000e-07 1.0"),
+    ("4.500000e-07", "inf"),
+])
+def test_garbled_noise_density_fails(tmp_path, old, new):
+    with pytest.raises(CurveDataError):
+        read_noise_density(altered(tmp_path, "noise_density.txt", old, new))
+
+
+def test_missing_noise_density_fails(tmp_path):
+    with pytest.raises(CurveDataError):
+        read_noise_density(tmp_path / "noise_density.txt")
+
+
+# f0_code.txt
+
+def test_f0_code_known_answer():
+    table = read_f0_code(CASES / "f0_code.txt")
+    assert table["code"].tolist() == list(range(64))
+    assert table["f0_hz"][27] == 8000.0
+    assert table["f0_hz"][0] / table["f0_hz"][63] == pytest.approx((1 + 63 * 0.0129) / 1, rel=1e-5)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("\n17 ", "\n18 "),
+    ("\n63 ", "\n64 "),
+    ("8000.00", "-8000.00"),
+    ("8000.00", "8000,00"),
+])
+def test_garbled_f0_code_fails(tmp_path, old, new):
+    with pytest.raises(CurveDataError):
+        read_f0_code(altered(tmp_path, "f0_code.txt", old, new))
+
+
+def test_short_f0_code_fails(tmp_path):
+    lines = (CASES / "f0_code.txt").read_text().splitlines()
+    path = tmp_path / "f0_code.txt"
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(CurveDataError):
+        read_f0_code(path)
+
+
+# a bench's printed figures
+
+def test_figures_known_answer():
+    figures = read_figures(CASES / "command.log", ["thd_db", "code", "peak_in_v"])
+    assert figures == {"thd_db": -66.53, "code": 26, "peak_in_v": 0.1997}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("thd_db = -66.53", "thd_db = -66.5x3"),
+    ("thd_db = -66.53", "thd_db = nan"),
+    ("thd_db = -66.53", "thd_db ="),
+    ("thd_db = -66.53", "thd_db = -66.53\nthd_db = -60.00"),
+    ("thd_db = -66.53", "thd_dB = -66.53"),
+])
+def test_garbled_figures_fail(tmp_path, old, new):
+    with pytest.raises(CurveDataError):
+        read_figures(altered(tmp_path, "command.log", old, new), ["thd_db"])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(CurveDataError):
+        read_figures(tmp_path / "command.log", ["thd_db"])
+
+
+# a sign-off run's values.csv
+
+def test_samples_known_answer():
+    samples, units = read_samples(CASES / "values.csv", ROWS)
+    assert samples["gain_1k_mismatch"] == {"tt": [0.0701, 0.7967], "slow": [0.0122, -0.4321],
+                                           "fast": [0.0824, -0.1768]}
+    assert samples["thd_mismatch"] == {"tt": [-53.78], "slow": [-34.0], "fast": [-56.4]}
+    assert units == {"gain_1k_mismatch": "dB", "thd_mismatch": "dB"}
+
+
+def test_samples_keep_their_numbers_in_either_order(tmp_path):
+    lines = (CASES / "values.csv").read_text().splitlines()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    assert read_samples(path, ROWS) == read_samples(CASES / "values.csv", ROWS)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("thd_mismatch,slow sample 1,-34.0", "thd_4k,slow sample 1,-34.0"),
+    ("gain_1k_mismatch,fast sample 1,0.0824,dB,schematic\ngain_1k_mismatch,fast sample 2,-0.1768,dB,schematic\n",
+     ""),
+    ("0.7967", "0.79.67"),
+    ("0.7967", ""),
+    ("tt sample 2,0.7967", "tt sample 1,0.7967"),
+    ("tt sample 2,0.7967", "tt sample 3,0.7967"),
+    ("tt sample 2", "tt sample two"),
+    ("-53.78,dB", "-53.78,uV"),
+    ("-53.78,dB,schematic", "-53.78,dB"),
+    ("row,where,value,unit,netlist", "row,value,where,unit,netlist"),
+])
+def test_garbled_samples_fail(tmp_path, old, new):
+    with pytest.raises(CurveDataError):
+        read_samples(altered(tmp_path, "values.csv", old, new), ROWS)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(CurveDataError):
+        read_samples(tmp_path / "values.csv", ROWS)
+
+
+# limits of a configuration and its includes
+
+def test_limits_through_an_include(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    limits = read_limits("tests/cases/limits.toml", ROWS)
+    assert limits["gain_1k_mismatch"] == {"min": -0.3, "max": 0.3, "unit": "dB"}
+    assert limits["thd_mismatch"] == {"min": None, "max": -54, "unit": "dB"}
+
+
+def test_missing_limit_fails(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(CurveDataError):
+        read_limits("tests/cases/limits.toml", ROWS + ["thd_4k"])
+    with pytest.raises(CurveDataError):
+        read_limits("tests/cases/no_such.toml", ROWS)
+
+
+# the spread plot refuses a run without its rows
+
+def test_spread_plot_fails_without_a_row(tmp_path):
+    lines = (CASES / "values.csv").read_text().splitlines()
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(line for line in lines if not line.startswith("thd_mismatch,")) + "\n")
+    target = tmp_path / "spread.png"
+    environment = dict(os.environ, MPLCONFIGDIR=str(tmp_path / "matplotlib"))
+    result = subprocess.run([sys.executable, "doc/plot_mismatch_spread.py", str(values), str(target)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "has no row thd_mismatch" in result.stderr
+    assert not target.exists()
+
+
+def test_spread_plot_draws_a_whole_run(tmp_path):
+    target = tmp_path / "spread.png"
+    environment = dict(os.environ, MPLCONFIGDIR=str(tmp_path / "matplotlib"))
+    result = subprocess.run([sys.executable, "doc/plot_mismatch_spread.py", str(CASES / "values.csv"), str(target)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert target.stat().st_size > 1000
