@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := build/xschem/ccii_ea.spice build/xschem/ccii_xstage.spice build/xschem/ccii_zmirror.spice
 
-.PHONY: all netlists layout picture requirements test response crossings clean
+.PHONY: all netlists layout picture requirements test response crossings curves clean
 
 all: netlists layout
 
@@ -65,6 +65,25 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml startup xloop vcmloop vinvloop trim --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/runs > build/crossings/figures.txt 2>&1; \
 	  status=$$?; cat build/crossings/figures.txt; exit $$status
+
+# the datasheet's curves and figures at tt, slow and fast, nominal sample, outside CI
+CURVE_BENCHES := supply psrr response noise f0_code thd250 thd500 thd thd2k thd3k thd4k
+SIGNOFF_VALUES ?= build/signoff/biquad/spec/values.csv
+# signoff sim exits 1 where a row misses at a corner outside its own list (idd at fast), so
+# only a status above 1 stops here. It empties its folder first, and the readers below fail
+# on any run that left no figure or file.
+curves: netlists layout requirements
+	@mkdir -p build/curves
+	signoff sim benches/curves.toml $(CURVE_BENCHES) --corner tt,slow,fast --samples 0 -j $(JOBS) \
+	  --out build/curves/runs > build/curves/sim.txt 2>&1; \
+	  status=$$?; cat build/curves/sim.txt; test $$status -le 1
+	$(PYTHON) doc/curve_figures.py build/curves/runs/spec > build/curves/figures.md
+	cat build/curves/figures.md
+	$(PYTHON) doc/plot_response_corners.py build/curves/runs/spec/response doc/response_corners.png
+	$(PYTHON) doc/plot_noise_density.py build/curves/runs/spec/noise doc/noise_density.png
+	$(PYTHON) doc/plot_thd_frequency.py build/curves/runs/spec doc/thd_frequency.png
+	$(PYTHON) doc/plot_f0_code.py build/curves/runs/spec/f0_code doc/f0_code.png
+	$(PYTHON) doc/plot_mismatch_spread.py $(SIGNOFF_VALUES) doc/mismatch_spread.png
 
 clean:
 	rm -rf build

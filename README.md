@@ -99,11 +99,11 @@ against 32 kHz rejection from power-up, and plots the trimmed response as
 
     make response
 
-The second is the test command. It builds every netlist from the xschem
-sources and the conveyor core's layout from its Magic script, runs the
-project's own tests (the response fit, the tone and THD measurement, the trim
-procedure and the generated schematics), then the whole sign-off of the drawn
-core and of the macro:
+The second is the test command. It builds every netlist from the xschem sources
+and the conveyor core's layout from its Magic script, runs the project's own
+tests (the response fit, the tone and THD measurement, the trim procedure, the
+readers behind the datasheet's curves and the generated schematics), then the
+whole sign-off of the drawn core and of the macro:
 
     make test
 
@@ -120,6 +120,23 @@ matplotlib from `requirements.txt`.
 `make crossings` runs each block's shortest bench once at four crossings of the
 corners' ranges (ss at 1.4 V, ff at 1.2 V, and each with the passives at the
 other end), outside CI; `doc/design_notes.rst` records its results.
+
+`make curves` runs the benches behind the datasheet's curves at tt, slow and
+fast on the nominal sample, outside CI: the supply current and rejection
+(`psrr`), the trimmed response, the output noise density, THD from 250 Hz to
+4 kHz and f0 at every trim code (`benches/curves.toml`). It prints their figures
+to `build/curves/figures.md` and redraws the plots in the table below. The last
+one reads the mismatch samples of a sign-off run,
+`build/signoff/biquad/spec/values.csv` unless `SIGNOFF_VALUES` names another,
+and fails when that file lacks a row.
+
+| Plot | Contents |
+|---|---|
+| `doc/response_corners.png` | trimmed response, with the code, f0 and Q at each corner |
+| `doc/noise_density.png` | output noise density at the trimmed code, 100 Hz to 8 kHz |
+| `doc/thd_frequency.png` | THD for 400 mVpp out against the tone frequency |
+| `doc/f0_code.png` | fitted f0 against the trim code at 27 C, with the 7840 to 8160 Hz band |
+| `doc/mismatch_spread.png` | gain at 1 kHz and THD of each mismatch sample against their limits |
 
 ## Files
 
