@@ -87,7 +87,7 @@ def test_f0_code_known_answer():
     table = read_f0_code(CASES / "f0_code.txt")
     assert table["code"].tolist() == list(range(64))
     assert table["f0_hz"][27] == 8000.0
-    assert table["f0_hz"][0] / table["f0_hz"][63] == pytest.approx((1 + 63 * 0.0129) / 1, rel=1e-5)
+    assert table["f0_hz"][0] / table["f0_hz"][63] == pytest.approx(1 + 63 * 0.0129, rel=1e-5)
 
 
 @pytest.mark.parametrize("old, new", [
