@@ -94,7 +94,8 @@ trim-records: netlists layout requirements
 	  --out build/records/blocks > build/records/blocks.txt 2>&1; status=$$?; tail -5 build/records/blocks.txt; test $$status -le 1
 	signoff sim benches/records.toml model --corner tt,slow,fast --samples 8 -j $(JOBS) \
 	  --out build/records/agreement > build/records/agreement.txt 2>&1; status=$$?; tail -8 build/records/agreement.txt; test $$status -le 1
-	$(PYTHON) benches/trim_records.py build/records doc/trim_records.rst doc/trim_records.png
+	$(PYTHON) benches/trim_records.py build/records doc/trim_records.rst doc/trim_records.png \
+	  "commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -222,7 +222,11 @@ def main():
     print(f"q_transistors = {transistors['q']:.4f}")
     print(f"gain_1k_model_db = {20 * math.log10(abs(trimmed.response([1000.0])[0])):.4f}")
     print(f"gain_1k_transistors_db = {gain:.4f}")
-    print(f"noise_model_uvrms = {trimmed.noise_vrms() * 1e6:.3f}")
+    shares = trimmed.noise_shares()
+    for name, value in shares.items():
+        if name != "total":
+            print(f"noise_{name}_uvrms = {value * 1e6:.3f}")
+    print(f"noise_model_uvrms = {shares['total'] * 1e6:.3f}")
     print(f"noise_transistors_uvrms = {noise * 1e6:.3f}")
     print(f"f0_error_pct = {f0_error_pct(errors.values()):.3f}")
     print(f"trim_f0_hz = {transistors['f0_hz']:.2f}")

@@ -1,6 +1,8 @@
 """Writes doc/trim_records.rst and doc/trim_records.png from the runs of make trim-records.
 
-usage: trim_records.py RUNS RST PNG
+usage: trim_records.py RUNS RST PNG [SOURCE]
+
+SOURCE names the commit that the runs were made on.
 """
 
 import json
@@ -65,7 +67,7 @@ def figure(blocks, path):
     import matplotlib.pyplot as plt
 
     fig, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True)
-    bins = np.arange(6800, 9400, 40)
+    bins = np.arange(6000, 10700, 40)
     for axis, corner in zip(axes, CORNERS):
         axis.hist([r["f0_before_hz"] for r in blocks[corner]], bins=bins, color="0.6", label="code 27")
         axis.hist([r["f0_after_hz"] for r in blocks[corner]], bins=bins, color="C0", label="trimmed")
@@ -87,7 +89,7 @@ def table(rows):
     return "\n".join([*lines, rule])
 
 
-def report(blocks, agreement):
+def report(blocks, agreement, source):
     lines = [
         "Trim records",
         "============",
@@ -98,6 +100,10 @@ def report(blocks, agreement):
         "Each sample's model takes its parameters from block runs of that sample at 27 C and 1.3 V",
         "(model bench in records mode, benches/records.toml, row record_f0_trimmed), and the trim then",
         "picks the code on the model alone. f0 before trim is the model's at the nominal code 27.",
+        "",
+        "The runs are the two steps of make trim-records, ``signoff sim benches/records.toml model_blocks",
+        "--corner tt,slow,fast --samples 200`` and ``signoff sim benches/records.toml model --corner",
+        f"tt,slow,fast --samples 8``, on {source}, with the extracted core.",
         "",
     ]
     rows = [("Corner", "Samples", "f0 at code 27 (Hz)", "sigma", "Trimmed f0 (Hz)", "sigma", "Codes", "Outside 7840 to 8160")]
@@ -137,12 +143,13 @@ def report(blocks, agreement):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         raise SystemExit(__doc__)
-    runs, rst, png = (Path(arg) for arg in argv)
+    runs, rst, png = (Path(arg) for arg in argv[:3])
+    source = argv[3] if len(argv) == 4 else "a commit that was not named"
     blocks = load_runs(runs / "blocks/spec/model_blocks", RECORD_SAMPLES)
     agreement = load_runs(runs / "agreement/spec/model", AGREEMENT_SAMPLES)
-    rst.write_text(report(blocks, agreement))
+    rst.write_text(report(blocks, agreement, source))
     figure(blocks, png)
 
 

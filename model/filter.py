@@ -132,10 +132,18 @@ class Filter:
 
     def noise_vrms(self, band=NOISE_BAND_HZ, points=400):
         """Output noise integrated over the band, in Vrms."""
+        return self.noise_shares(band, points)["total"]
+
+    def noise_shares(self, band=NOISE_BAND_HZ, points=400):
+        """Output noise of each source and in all, integrated over the band, in Vrms."""
         freqs = np.geomspace(band[0], band[1], points)
-        total, _ = self.noise_density(freqs)
-        power = total ** 2
-        return float(math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(freqs))))
+        total, each = self.noise_density(freqs)
+
+        def integrated(density):
+            power = density ** 2
+            return float(math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(freqs))))
+
+        return {**{name: integrated(density) for name, density in each.items()}, "total": integrated(total)}
 
     def dynamic_range_db(self):
         """A full-scale sine of 400 mVpp over the integrated output noise."""

@@ -106,6 +106,14 @@ def test_integrated_noise_of_a_wide_filter():
     assert circuit.noise_vrms() == pytest.approx(expected, rel=0.01)
 
 
+def test_shares_add_up_to_the_total():
+    noise = ConveyorNoise(ea=Flicker(white=(60e-9) ** 2, corner_hz=5000.0), z=Flicker(white=(0.7e-12) ** 2))
+    circuit = Filter(Conveyor(), plain_bank(), Passives(rx1=RX1, rz=RZ), noise=noise, vcm_noise=Flicker(white=(200e-9) ** 2))
+    shares = circuit.noise_shares()
+    assert math.sqrt(sum(value ** 2 for name, value in shares.items() if name != "total")) == pytest.approx(shares["total"], rel=1e-9)
+    assert shares["ea"] > shares["rz"] > 0
+
+
 def test_dynamic_range_of_a_known_noise(monkeypatch):
     # 141.4 mVrms over 35.36 uVrms is 4000
     monkeypatch.setattr(Filter, "noise_vrms", lambda self: 35.355e-6)
