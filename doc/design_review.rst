@@ -240,3 +240,68 @@ the extraction of its drawn layout and the bias cells and banks are schematics.
        ``.ci/run`` runs both.
      - ``.ci/run``, which CI runs on a clean clone with an empty HOME for
        every landing; it runs ``make response`` and then ``make test``.
+
+The error-and-noise model
+-------------------------
+
+The model, its bench and the trim records were checked by the runs below as
+they were built. R19 and R20 are faults of the model as first planned, each
+shown by a run; R21 to R24 are the checks that came with the model and the
+datasheet. "Sign-off run" is as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its present result
+   * - R19
+     - Rx1 and Rz taken as R with their poly capacitance split at the ends put
+       the model's f0 0.7 to 1.0 % below the transistors at tt, because a
+       uniform line's series branch carries R^2 C/6 of inductance (0.30 H in
+       Rz).
+     - model_f0 margin
+     - Each string is a pi section whose series R and L come from its own run.
+     - Row ``model_f0``: 0.157 to 0.229 % over the three corners (sign-off run,
+       extracted core). ``tests/test_model.py`` holds the pi section of a
+       uniform line to R^2 C/6 within 1 %.
+   * - R20
+     - With Cx alone the model misses the X pair's own conductance (33 to 45
+       nS), which the loop cancels at the gates and so reaches Z.
+     - model Q
+     - The core is read as an exact three-port (beta, Zx, alpha, gx + sCx,
+       Yz) before the first-order fits.
+     - ``tests/test_model.py`` recovers each of ten known parameters within 1
+       % from synthetic port data and fails on a swapped Z current; Q model
+       against transistors 0.7319 / 0.7337, 0.7504 / 0.7540 and 0.7282 /
+       0.7295 at tt, slow and fast (model bench, sign-off run).
+   * - R21
+     - The trim on the model must pick a code that holds on the transistors.
+     - f0 after trim
+     - Model bench applies the model's code to the macro at 27 C and each
+       corner's supply.
+     - Row ``model_trim``: 8008.7 to 8032.8 Hz (sign-off run). On the eight
+       samples of each corner 7955.6 to 8052.7 Hz, and 600 model samples land
+       within 7953 to 8047 Hz (``make trim-records``, ``doc/trim_records.rst``).
+   * - R22
+     - A slip in a resistor string must move the model and fail a row.
+     - fault coverage
+     - Planted fault ``rx1_segment_skipped``: one Rx1 segment left hanging.
+     - The model's Rx1 falls from 702 to 615 kohm and its Q rises from 0.732
+       to 0.788 (transistors 0.790), code 33 (model bench at tt on a patched
+       copy). The sign-off run's fault check fails ``q`` with it.
+   * - R23
+     - The supply rejection was stated nowhere.
+     - datasheet
+     - ``psrr`` bench, printed only.
+     - 28.2 / 27.0 dB at tt, 13.3 / 13.1 dB at slow and 32.6 / 31.0 dB at fast
+       from vdd to lp at 217 Hz / 1 kHz (``make curves``, extracted core).
+   * - R24
+     - The macro holds no logic, so the specification's logic bench, reset
+       test, OpenROAD flow and logic fault have nothing to act on.
+     - none
+     - Stated as not applicable in the README and the datasheet.
+     - None to run.

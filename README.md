@@ -31,6 +31,15 @@ schematic with estimated wire loads.
 
 ![Conveyor core layout](doc/ccii_core.png)
 
+The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions,
+the trim procedure, every row with its worst figure, corner, source and run, the
+supply rejection and current at each corner, the model's parameters, the curves
+and the limitations.
+
+The macro holds no logic: the trim pins drive the bank switches directly. The
+specification's logic bench, reset test, OpenROAD flow and logic fault
+therefore do not apply, and the project has none.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -76,7 +85,9 @@ way. Open rows are listed with their reasons in `signoff/pending`.
 | Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.488 to 0.518 V | met, extracted |
 | vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 65.6 and 77.7 degrees at worst | met, extracted |
 | f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7949 to 8084 Hz | met, extracted |
-| Model against transistors, trim on the model, dynamic range | 2 %, 7840 to 8160 Hz, 72 dB | not built | open |
+| Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.157 to 0.229 % | met, model and extracted |
+| Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 8008.7 to 8032.8 Hz | met, model and extracted |
+| Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 69.7 to 70.9 dB | unmet, stretch, model |
 
 The X loop at slow, the worst of Y at vcm and vcm +/- 0.25 V, reaches 48.7 to
 50.7 dB at 1 kHz, 25.1 to 27.5 dB at 4 kHz and a crossover of 71 to 94 kHz over
@@ -138,6 +149,11 @@ and fails when that file lacks a row.
 | `doc/f0_code.png` | fitted f0 against the trim code at 27 C, with the 7840 to 8160 Hz band |
 | `doc/mismatch_spread.png` | gain at 1 kHz and THD of each mismatch sample against their limits |
 
+`make trim-records` runs the trim on the model over 200 mismatch samples at
+each corner, with each sample's model built from its own block runs, and the
+model against the transistors on the eight samples that the sign-off run draws,
+outside CI. It writes `doc/trim_records.rst` and `doc/trim_records.png`.
+
 ## Files
 
 | Folder | Contents |
@@ -145,10 +161,10 @@ and fails when that file lacks a row.
 | `xschem/` | leaf cells: ccii_ea, ccii_xstage, ccii_zmirror, bias_gen, inv_bias and trim_bank (typed out by `gen_trim_bank.py`) |
 | `spice/` | ccii_core and biquad_lp, the levels above the leaf cells |
 | `layout/` | the Magic Tcl script that draws ccii_core (`make layout`, and `make picture` for `doc/ccii_core.png`) |
-| `benches/` | ngspice decks and the Python benches that trim first |
-| `model/` | the response fit, the trim procedure, the tone and THD measurement and the biquad's equations |
+| `benches/` | ngspice decks, the Python benches that trim first, the model bench, and the ngspice session and bench fixture they share |
+| `model/` | the error-and-noise model (conveyor, bank and filter), its parameters from block runs, the response fit, the trim procedure, and the tone and THD measurement |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the open items |
-| `doc/` | design review, design notes, the trim-step attempt records and plots |
+| `doc/` | datasheet, trim records, design review, design notes, the trim-step attempt records, and plots with their scripts |
 | `tests/` | unit tests, and the planted faults in `tests/faults/` |
 
 ## Trim
@@ -172,3 +188,21 @@ sign-off run (extracted core):
 
 After the trim the spread is set by the code step of about 1.2 %, since each
 sample lands on its own code.
+
+The model bench runs the same procedure on the error-and-noise model, whose
+parameters come from runs of the blocks at 27 C and 1.3 V, and applies the
+code to the transistors. Over 200 model samples a corner the trimmed f0 spans
+7953 to 8047 Hz, against 6137 to 10537 Hz at code 27 (`doc/trim_records.rst`).
+
+## Model
+
+`model/` describes the conveyor by its ports: beta and alpha each with one
+pole, Zx as rx + s lx, the X pair's uncopied gx and Cx, and rzo and Cz at Z.
+The banks are a fixed part and six parts with their switch junctions, each
+resistor string a pi section, and the filter is solved node by node. The noise
+part carries Rx1, Rz, the source, the core's input-referred and Z current noise
+and the vcm noise, and integrates the output from 100 Hz to 8 kHz. The model
+bench (`benches/model_bench.py`) takes every parameter from runs of the blocks
+at the corner, prints them beside the transistors' f0, Q, gain and noise, and
+gives the rows model_f0, model_trim and dynamic_range. The planted fault
+`rx1_segment_skipped` moves the model's Rx1 and Q and fails q.
