@@ -76,7 +76,7 @@ way. Open rows are listed with their reasons in `signoff/pending`.
 | X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 57.7 to 84.3 degrees | met, extracted |
 | X-loop phase margin of the drawn core alone (pm_core), 4 samples | 50 degrees at least | 57.7 to 84.3 degrees | met, extracted; DRC clean in KLayout and Magic, LVS match |
 | Supply current at tt, idle | 40 uA at most | 31.5 uA | met, extracted |
-| Supply current at fast, idle (no row) | | 43.1 uA | `signoff sim ... supply --corner fast --schematic` |
+| Supply current at slow and fast, idle (no row) | | 22.2 and 43.2 uA | `supply` bench in `make curves`, extracted |
 | Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.748 to 1.756 | met, schematic banks |
 | Largest trim step, codes 0 to 1 | 1 % at most | 1.193 to 1.208 % | unmet, out of reach after three recorded banks |
 | Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 24.9 dB | met, extracted |
