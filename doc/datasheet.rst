@@ -123,8 +123,8 @@ Characteristics
 Every row of the specification and every own row of the project is listed with
 its limit, its worst figure and where that figure was found. "Sign-off run"
 is ``signoff run signoff/biquad.toml`` and ``signoff run
-signoff/ccii_core.toml`` as ``.ci/run`` runs them, on the commit named in the
-README's results. "Extracted" means that the conveyor core is simulated from
+signoff/ccii_core.toml`` as ``.ci/run`` ran them on a clean clone of commit
+0d15b91, with an empty HOME. "Extracted" means that the conveyor core is simulated from
 its extraction and every other cell from its schematic. sign-off's own table
 labels these runs "schematic" because three of the four cells are schematics.
 

@@ -292,7 +292,8 @@ datasheet. "Sign-off run" is as above.
      - Planted fault ``rx1_segment_skipped``: one Rx1 segment left hanging.
      - The model's Rx1 falls from 702 to 615 kohm and its Q rises from 0.732
        to 0.788 (transistors 0.790), code 33 (model bench at tt on a patched
-       copy). The sign-off run's fault check fails ``q`` with it.
+       copy). In the sign-off run it fails ``q``: 0.7625 to 0.8501 over the 24
+       values, 22 of them over 0.781.
    * - R23
      - The supply rejection was stated nowhere.
      - datasheet
