@@ -20,12 +20,11 @@ from benches.trim import f0_of  # noqa: E402
 from model.bank import BITS, Capacitances  # noqa: E402
 from model.blocks import bank_from_codes, conveyor_from_ports, conveyor_ports, flicker_fit, pi_section  # noqa: E402
 from model.conveyor import ConveyorNoise, ModelError  # noqa: E402
-from model.filter import Filter, Passives  # noqa: E402
-from model.fit import fit_biquad  # noqa: E402
+from model.filter import NOISE_BAND_HZ, Filter, Passives  # noqa: E402
+from model.fit import band, fit_biquad  # noqa: E402
 from model.trim import NOMINAL_CODE, TRIM_TEMP, TRIM_VDD, trim  # noqa: E402
 
-BENCH_FREQS = 2400.0 * 10 ** (np.arange(15) / 14)   # the fixture's sweep, ac dec 14 2400 24000
-NOISE_START, NOISE_STOP = 100, 8000
+NOISE_START, NOISE_STOP = (int(edge) for edge in NOISE_BAND_HZ)
 COMPARED_CODES = (0, NOMINAL_CODE, 63)
 SPOT_HZ = 8000.0
 SOURCE_OHM = 10e3   # the fixture's source resistance
@@ -130,7 +129,9 @@ def f0_error_pct(pairs):
     return max(abs(m / t - 1) for m, t in pairs) * 100
 
 
-def model_f0(model, code, freqs=BENCH_FREQS):
+def model_f0(model, code):
+    """The model's fitted f0 and Q at a code, on the 15 frequencies of the fixture's sweep."""
+    freqs = band()
     return fit_biquad(freqs, model.at_code(code).response(freqs))
 
 

@@ -46,7 +46,8 @@ schematic with junction areas and estimated wire loads.
 .. image:: ccii_core.png
 
 The drawn core is 363 by 120 um (43,573 um2), DRC clean in the kit's KLayout
-and Magic decks, and matches its schematic in LVS (139 devices, 8 ports).
+and Magic decks, and matches its schematic in LVS (139 devices, 8 ports), in the
+sign-off run of ``signoff/ccii_core.toml``.
 
 The macro holds no logic: the trim pins drive the bank switches directly. The
 specification's logic bench, reset test, OpenROAD flow and logic fault therefore

@@ -499,6 +499,12 @@ X current copied to Z is not only capacitive
    each frequency before the first-order fits. The fits alone move f0 by
    0.04 to 0.06 % against the tabulated port data (the same scratch script, tt).
 
+Trim records plot cut off the untrimmed samples
+   The first ``doc/trim_records.png`` binned f0 from 6.8 to 9.4 kHz, so the
+   untrimmed samples at slow (6137 to 6248 Hz) and fast (10370 to 10537 Hz)
+   fell outside every bin and the plot showed them as missing. The bins now
+   run from 6.0 to 10.7 kHz.
+
 Bench shadowed the model package
    A bench script named ``benches/model.py`` put its own folder first on
    Python's path, so ``import model`` found the script and failed on a
