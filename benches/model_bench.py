@@ -8,6 +8,7 @@ with the same sample.
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,7 @@ NOISE_START, NOISE_STOP = (int(edge) for edge in NOISE_BAND_HZ)
 COMPARED_CODES = (0, NOMINAL_CODE, 63)
 SPOT_HZ = 8000.0
 SOURCE_OHM = 10e3   # the fixture's source resistance
+FIXTURE = Path(__file__).resolve().parent / "fixture.spice"
 
 
 def spice_number(text):
@@ -38,6 +40,14 @@ def spice_number(text):
         if text.endswith(suffix):
             return float(text[: -len(suffix)]) * scales[suffix]
     return float(text)
+
+
+def bp_load(fixture_text):
+    """bp's load capacitor in the fixture, in farads."""
+    found = re.findall(r"^cbp\s+bp\s+0\s+(\S+)\s*$", fixture_text, re.M | re.I)
+    if len(found) != 1:
+        raise ModelError(f"the fixture holds {len(found)} load capacitors on bp, not one")
+    return spice_number(found[0])
 
 
 class Blocks(Session):
@@ -116,7 +126,8 @@ def characterise(blocks, vdd, temp, load):
     rx1, rx1_l, rx1_end = blocks.string("vrx1a", "vrx1b")
     rz, rz_l, rz_end = blocks.string("vrza", "vrzb")
     passives = Passives(rx1=rx1, rz=rz, rx1_l=rx1_l, rz_l=rz_l, rx1_end=rx1_end, rz_end=rz_end,
-                        lp_wire=blocks.wire("vwlp"), z_wire=blocks.wire("vwz"), load=load, source=SOURCE_OHM)
+                        lp_wire=blocks.wire("vwlp"), z_wire=blocks.wire("vwz"), load=load,
+                        bp_load=bp_load(FIXTURE.read_text()), source=SOURCE_OHM)
     model = Filter(conveyor=conveyor, bank=bank, passives=passives, noise=noise, vcm_noise=vcm_noise, temp=temp)
     return model, {"vcm_v": vcm_level, "bank_superposition_pct": superposition * 100}
 
@@ -135,6 +146,12 @@ def model_f0(model, code):
     return fit_biquad(freqs, model.at_code(code).response(freqs))
 
 
+def bp_gain_db(model, code):
+    """The model's gain from vin to bp at its own fitted f0."""
+    f0 = model_f0(model, code)["f0_hz"]
+    return 20 * math.log10(abs(model.at_code(code).response([f0], "bp")[0]))
+
+
 def describe(model, extra):
     conveyor, noise = model.conveyor, model.noise
     return {
@@ -148,6 +165,7 @@ def describe(model, extra):
         "rx1_ohm": model.passives.rx1, "rz_ohm": model.passives.rz, "rx1_l_h": model.passives.rx1_l, "rz_l_h": model.passives.rz_l,
         "rx1_end_pf": model.passives.rx1_end * 1e12, "rz_end_pf": model.passives.rz_end * 1e12,
         "lp_wire_pf": model.passives.lp_wire * 1e12, "z_wire_pf": model.passives.z_wire * 1e12,
+        "bp_load_pf": model.passives.bp_load * 1e12,
         "bank_fixed_pf": model.bank.fixed.main * 1e12, "bank_unit_pf": model.bank.steps[0].main * 1e12,
         "bank_top_pf": model.bank.fixed.top * 1e12, "bank_bottom_pf": model.bank.fixed.bottom * 1e12,
         **extra,
@@ -202,7 +220,9 @@ def main():
         fixture.set(code=code)
         transistors = f0_of(fixture)
         gain = fixture.gain_db(1000.0)
+        bp_gain = fixture.gain_db(transistors["f0_hz"], "bp")
         noise = fixture.value("onoise_total", f"noise v(lp) vsource dec 20 {NOISE_START} {NOISE_STOP}")
+    bp_model = bp_gain_db(corner_model, code)
 
     (folder / "model.json").write_text(json.dumps({
         "corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"), "vdd": vdd, "temp": temp,
@@ -210,7 +230,8 @@ def main():
         "code": code, "trim_steps": {str(key): value for key, value in steps.items()},
         "f0_model_transistors": {str(key): value for key, value in errors.items()},
         "q": [fitted["q"], transistors["q"]], "gain_1k_db": [20 * math.log10(abs(trimmed.response([1000.0])[0])), gain],
-        "noise_uvrms": [trimmed.noise_vrms() * 1e6, noise * 1e6], "trim_f0_hz": transistors["f0_hz"]}, indent=1))
+        "noise_uvrms": [trimmed.noise_vrms() * 1e6, noise * 1e6], "bp_gain_f0_db": [bp_model, bp_gain],
+        "trim_f0_hz": transistors["f0_hz"]}, indent=1))
 
     for name, value in describe(corner_model, corner_extra).items():
         print(f"{name} = {value:.6g}")
@@ -223,6 +244,9 @@ def main():
     print(f"q_transistors = {transistors['q']:.4f}")
     print(f"gain_1k_model_db = {20 * math.log10(abs(trimmed.response([1000.0])[0])):.4f}")
     print(f"gain_1k_transistors_db = {gain:.4f}")
+    print(f"bp_gain_f0_model_db = {bp_model:.4f}")
+    print(f"bp_gain_f0_transistors_db = {bp_gain:.4f}")
+    print(f"bp_gain_error_db = {abs(bp_model - bp_gain):.4f}")
     shares = trimmed.noise_shares()
     for name, value in shares.items():
         if name != "total":

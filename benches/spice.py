@@ -122,6 +122,8 @@ class Fixture(Session):
         data = self.table("v(lp)/v(vin)", f"ac dec {per_decade} {start} {stop}")
         return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
-    def gain_db(self, frequency):
-        data = self.table("v(lp)/v(vin)", f"ac lin 1 {frequency} {frequency}")
+    def gain_db(self, frequency, output="lp"):
+        if output not in ("lp", "bp"):
+            raise ValueError(f"no output {output!r}: the macro has lp and bp")
+        data = self.table(f"v({output})/v(vin)", f"ac lin 1 {frequency} {frequency}")
         return 20 * np.log10(abs(complex(data[-1, 1], data[-1, 2])))

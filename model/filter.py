@@ -8,7 +8,8 @@ Nodes x, lp and z, and the X current, solved at each frequency:
     z          -alpha (Ix + (gx + s Cx) Vx) - Yz Vz + s C1z (Vlp - Vz) = Vz (gz + s Cnz)
 
 Clp holds the C1 bank, the C1z bank's top junctions, Rx1's far end, the wire and
-the load. Cnz holds the C1z bank's bottom junctions, Rz's near end and the wire.
+the load. Cnz holds the C1z bank's bottom junctions, Rz's near end, the wire and
+bp's load, since Z is the band-pass output bp.
 Each resistor string is a pi section: half its poly capacitance at each end, and
 between them g = 1/(R + sL). For a uniform line L is R^2 C/6, which moves f0 by
 about 0.7 % through Rz and must not be left out.
@@ -25,6 +26,13 @@ from model.conveyor import Conveyor, ConveyorNoise, Flicker, ModelError, checked
 BOLTZMANN = 1.380649e-23
 NOISE_BAND_HZ = (100.0, 8000.0)
 FULL_SCALE_VPP = 0.4
+OUTPUTS = {"lp": 2, "bp": 3}
+
+
+def output_index(output):
+    if output not in OUTPUTS:
+        raise ModelError(f"no output {output!r}: the filter has {', '.join(OUTPUTS)}")
+    return OUTPUTS[output]
 
 
 @dataclasses.dataclass
@@ -38,11 +46,12 @@ class Passives:
     lp_wire: float = 0.0
     z_wire: float = 0.0
     load: float = 1e-12
+    bp_load: float = 0.0
     source: float = 10e3   # the bench's source resistance, for its noise only
 
     def __post_init__(self):
-        checked(self, positive=("rx1", "rz"), finite=("rx1", "rz", "rx1_l", "rz_l", "rx1_end", "rz_end", "lp_wire", "z_wire", "load", "source"))
-        if min(self.rx1_l, self.rz_l, self.rx1_end, self.rz_end, self.lp_wire, self.z_wire, self.load, self.source) < 0:
+        checked(self, positive=("rx1", "rz"), finite=("rx1", "rz", "rx1_l", "rz_l", "rx1_end", "rz_end", "lp_wire", "z_wire", "load", "bp_load", "source"))
+        if min(self.rx1_l, self.rz_l, self.rx1_end, self.rz_end, self.lp_wire, self.z_wire, self.load, self.bp_load, self.source) < 0:
             raise ModelError("an inductance, a capacitance or the source resistance is negative")
 
 
@@ -66,7 +75,7 @@ class Filter:
         bank = self.bank.at(self.code)
         c1 = bank.main + bank.top
         c_lp = c1 + bank.top + parts.rx1_end + parts.lp_wire + parts.load
-        c_nz = bank.bottom + parts.rz_end + parts.z_wire
+        c_nz = bank.bottom + parts.rz_end + parts.z_wire + parts.bp_load
         alpha, zx, yz = conveyor.alpha_of(s), conveyor.zx_of(s), conveyor.yz_of(s)
         g1, gz = 1 / (parts.rx1 + s * parts.rx1_l), 1 / (parts.rz + s * parts.rz_l)
 
@@ -89,15 +98,15 @@ class Filter:
         matrix[:, 3, 3] = -yz - s * bank.main - gz - s * c_nz
         return s, matrix
 
-    def response(self, freqs):
-        """lp / vin."""
+    def response(self, freqs, output="lp"):
+        """lp / vin, or bp / vin with the input and Rz's far end referred to vcm."""
         s, matrix = self._system(freqs)
         drive = np.zeros((len(s), 4), dtype=complex)
         drive[:, 0] = self.conveyor.beta_of(s)
-        return np.linalg.solve(matrix, drive[..., None])[:, 2, 0]
+        return np.linalg.solve(matrix, drive[..., None])[:, output_index(output), 0]
 
-    def noise_density(self, freqs):
-        """Output noise density at lp in V/rtHz, in all and from each source, with the sources uncorrelated."""
+    def noise_density(self, freqs, output="lp"):
+        """Output noise density at lp or bp in V/rtHz, in all and from each source, with the sources uncorrelated."""
         s, matrix = self._system(freqs)
         freqs = np.asarray(freqs, dtype=float)
         parts = self.passives
@@ -125,19 +134,19 @@ class Filter:
 
         names = list(sources)
         drives = np.stack([sources[name][0] for name in names], axis=2)
-        gains = np.abs(np.linalg.solve(matrix, drives)[:, 2, :])
+        gains = np.abs(np.linalg.solve(matrix, drives)[:, output_index(output), :])
         each = {name: gains[:, k] * np.sqrt(sources[name][1]) for k, name in enumerate(names)}
         total = np.sqrt(sum(value ** 2 for value in each.values()))
         return total, each
 
-    def noise_vrms(self, band=NOISE_BAND_HZ, points=400):
+    def noise_vrms(self, band=NOISE_BAND_HZ, points=400, output="lp"):
         """Output noise integrated over the band, in Vrms."""
-        return self.noise_shares(band, points)["total"]
+        return self.noise_shares(band, points, output)["total"]
 
-    def noise_shares(self, band=NOISE_BAND_HZ, points=400):
+    def noise_shares(self, band=NOISE_BAND_HZ, points=400, output="lp"):
         """Output noise of each source and in all, integrated over the band, in Vrms."""
         freqs = np.geomspace(band[0], band[1], points)
-        total, each = self.noise_density(freqs)
+        total, each = self.noise_density(freqs, output)
 
         def integrated(density):
             power = density ** 2

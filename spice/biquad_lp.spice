@@ -1,22 +1,22 @@
 * single-CCII- biquad low-pass macro
 * ccii_core comes from the sign-off cell list, as its extracted layout or as spice/ccii_core.spice
-.subckt biquad_lp vdd vss vin lp vcm trim0 trim1 trim2 trim3 trim4 trim5
+.subckt biquad_lp vdd vss vin lp bp vcm ena trim0 trim1 trim2 trim3 trim4 trim5
 
 * bias and references
 xbias vdd vss nbias bias_gen
 xref vdd vss nbias vinv vcm inv_bias
 
-* conveyor, its X output and the EA's x input joined here
-xcore vdd vss vinv x x vin z nbias ccii_core
+* conveyor, its X output and the EA's x input joined here; Z is the band-pass pin bp
+xcore vdd vss vinv x x vin bp nbias ccii_core
 
 * filter capacitors, one code for both
 xc1 vdd vss vcm lp vss trim0 trim1 trim2 trim3 trim4 trim5 trim_bank
-xc1z vdd vss vcm lp z trim0 trim1 trim2 trim3 trim4 trim5 trim_bank
+xc1z vdd vss vcm lp bp trim0 trim1 trim2 trim3 trim4 trim5 trim_bank
 
 * Rx1 and Rz; the model bench simulates both strings and the wire loads as blocks
 xrx1 x lp vss filter_rx1
-xrz z vcm vss filter_rz
-xwires vss lp z vcm vin nbias vinv trim0 trim1 trim2 trim3 trim4 trim5 wire_loads
+xrz bp vcm vss filter_rz
+xwires vss lp bp vcm vin nbias vinv trim0 trim1 trim2 trim3 trim4 trim5 wire_loads
 .ends
 
 * Rx1 and Rz from one 87.9 kohm segment so that Q rests on their ratio; eight and sixteen in series

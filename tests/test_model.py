@@ -1,9 +1,10 @@
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
-from benches.model_bench import f0_error_pct, spice_number
+from benches.model_bench import bp_load, f0_error_pct, spice_number
 from model.bank import Bank, Capacitances
 from model.biquad import Biquad
 from model.blocks import bank_from_codes, conveyor_from_ports, conveyor_ports, flicker_fit, pi_section, pole_fit
@@ -267,3 +268,57 @@ def test_spice_numbers(text, value):
 def test_a_garbled_spice_number_fails():
     with pytest.raises(ValueError):
         spice_number("pf")
+
+
+# the band-pass output at Z
+
+def bp_at_f0(circuit):
+    f0 = fitted(circuit)["f0_hz"]
+    return circuit.response([f0], "bp")[0]
+
+
+def test_ideal_band_pass_is_inverting_and_unity_at_f0():
+    gain = bp_at_f0(plain_filter())
+    assert abs(gain) == pytest.approx(1.0, abs=2e-3)
+    assert gain.real < 0
+
+
+@pytest.mark.parametrize("alpha", [0.97, 1.03])
+def test_current_gain_weighs_three_times_on_the_band_pass(alpha):
+    error = 1 - alpha
+    gain = abs(bp_at_f0(plain_filter(Conveyor(alpha=alpha))))
+    assert gain == pytest.approx((1 - 2 * error) / (1 + error), rel=2e-3)
+
+
+def test_voltage_gain_passes_to_the_band_pass_one_for_one():
+    assert abs(bp_at_f0(plain_filter(Conveyor(beta=0.95)))) == pytest.approx(0.95, rel=2e-3)
+
+
+def test_load_on_bp_lowers_f0_and_the_band_pass_gain_by_its_share():
+    plain = plain_filter()
+    loaded = plain_filter(bp_load=0.4e-12)
+    # Cz/C is 2 %, so f0 and the gain at f0 fall by about 2 %
+    assert fitted(loaded)["f0_hz"] / fitted(plain)["f0_hz"] == pytest.approx(0.98, abs=0.004)
+    assert abs(bp_at_f0(loaded)) / abs(bp_at_f0(plain)) == pytest.approx(0.98, abs=0.004)
+
+
+def test_unknown_output_fails():
+    with pytest.raises(ModelError):
+        plain_filter().response([1000.0], "hp")
+
+
+def test_bp_noise_holds_the_whole_of_rz_below_f0():
+    # a Z noise current reaches bp through all of Rz at low frequency, and lp only as a band-pass
+    circuit = dataclasses.replace(plain_filter(), noise=ConveyorNoise(z=Flicker(white=(0.66e-12) ** 2)))
+    density_bp = circuit.noise_density([200.0], "bp")[1]["z"][0]
+    density_lp = circuit.noise_density([200.0], "lp")[1]["z"][0]
+    assert density_bp == pytest.approx(0.66e-12 * RZ, rel=0.03)
+    assert density_lp < density_bp / 5
+
+
+def test_bp_load_read_from_the_fixture():
+    assert bp_load("cload lp 0 {cload}\ncbp bp 0 0.2p\n") == pytest.approx(0.2e-12)
+    with pytest.raises(ModelError):
+        bp_load("cload lp 0 {cload}\n")
+    with pytest.raises(ModelError):
+        bp_load("cbp bp 0 0.2p\ncbp bp 0 0.3p\n")
