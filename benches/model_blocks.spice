@@ -2,8 +2,8 @@
 
 * supply, bias and the vcm reference
 vdd vdd 0 {vdd}
-xbias vdd 0 nbias bias_gen
-xref vdd 0 nbias vinv vcm inv_bias
+xbias vdd 0 vdd nbias bias_gen
+xref vdd 0 vdd nbias vinv vcm inv_bias
 
 * Y and Z return to an independent source set to the vcm level after the first op,
 * so that neither the reference's noise nor its output impedance reaches the core figures

@@ -8,8 +8,8 @@
 vsupply vdd_source 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
 rsupply vdd_source vdd 10
 
-xbias vdd 0 nbias bias_gen
-xinv vdd 0 nbias vinv vcm inv_bias
+xbias vdd 0 vdd nbias bias_gen
+xinv vdd 0 vdd nbias vinv vcm inv_bias
 
 * nbias loads: twelve unit sinks of the conveyor, one of them measured
 xunit_sense sense_drain nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,8 +3,8 @@
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 10
 
-xbias vdd 0 nbias bias_gen
-xinv vdd 0 nbias vinv vcm inv_bias
+xbias vdd 0 vdd nbias bias_gen
+xinv vdd 0 vdd nbias vinv vcm inv_bias
 
 * nbias loads, the conveyor's twelve unit sinks
 xunit1 vdd nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,15 +39,15 @@ cpin vcm 0 1f
 ipin vcm 0 dc 0 ac 0
 
 * Probe. The buffer feeds vcm straight back to its input pair, so with a current
-* injected at its reference input the loop gain is T = H/(1 - H), H = v(vcm)/v(trip).
+* injected at its filtered reference input the loop gain is T = H/(1 - H), H = v(vcm)/v(reference).
 * Well below crossover H is within 1e-4 of 1, and the pair's common-mode gain under
 * mismatch can tip it over 1, which flips the sign of T there. So only the magnitude
 * at 1 Hz is tested, and the margin is read from the principal phase at crossover.
-itrip 0 xinv.trip dc 0 ac 1n
+itrip 0 xinv.reference dc 0 ac 1n
 
 .control
 set num_threads=1
-save v(vcm) v(xinv.trip)
+save v(vcm) v(xinv.reference)
 let pm_0pf = -1
 let pm_100pf = -1
 let pm_source = -1
@@ -57,7 +57,7 @@ let loop_ok = 1
 
 * 0 pF on the pin
 ac dec 20 1 100meg
-let t = (v(vcm)/v(xinv.trip))/(1 - v(vcm)/v(xinv.trip))
+let t = (v(vcm)/v(xinv.reference))/(1 - v(vcm)/v(xinv.reference))
 let tmag = mag(t)
 let tphase = 180 + 180/pi*ph(t)
 let gain_0pf_db = db(tmag[0])
@@ -71,7 +71,7 @@ end
 * 100 pF on the pin
 alter cpin c=100p
 ac dec 20 1 100meg
-let t = (v(vcm)/v(xinv.trip))/(1 - v(vcm)/v(xinv.trip))
+let t = (v(vcm)/v(xinv.reference))/(1 - v(vcm)/v(xinv.reference))
 let tmag = mag(t)
 let tphase = 180 + 180/pi*ph(t)
 let gain_100pf_db = db(tmag[0])
@@ -85,7 +85,7 @@ end
 * 100 pF with 1 uA drawn from the pin, then 1 uA pushed into it
 alter ipin dc=1u
 ac dec 20 1 100meg
-let t = (v(vcm)/v(xinv.trip))/(1 - v(vcm)/v(xinv.trip))
+let t = (v(vcm)/v(xinv.reference))/(1 - v(vcm)/v(xinv.reference))
 let tmag = mag(t)
 let tphase = 180 + 180/pi*ph(t)
 let gain_source_db = db(tmag[0])
@@ -97,7 +97,7 @@ else
 end
 alter ipin dc=-1u
 ac dec 20 1 100meg
-let t = (v(vcm)/v(xinv.trip))/(1 - v(vcm)/v(xinv.trip))
+let t = (v(vcm)/v(xinv.reference))/(1 - v(vcm)/v(xinv.reference))
 let tmag = mag(t)
 let tphase = 180 + 180/pi*ph(t)
 let gain_sink_db = db(tmag[0])

@@ -6,8 +6,8 @@ X-loop phase margin of the conveyor core by double injection at the EA's x input
 
 * supply and bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 nbias bias_gen
-Xinvbias vdd 0 nbias vinv vcm inv_bias
+Xbias vdd 0 vdd nbias bias_gen
+Xinvbias vdd 0 vdd nbias vinv vcm inv_bias
 
 * Y at vcm plus an offset, through 10 kohm
 Eyin yref 0 vcm 0 1

@@ -3,8 +3,8 @@
 .subckt biquad_lp vdd vss vin lp bp vcm ena trim0 trim1 trim2 trim3 trim4 trim5
 
 * bias and references
-xbias vdd vss nbias bias_gen
-xref vdd vss nbias vinv vcm inv_bias
+xbias vdd vss ena nbias bias_gen
+xref vdd vss ena nbias vinv vcm inv_bias
 
 * conveyor, its X output and the EA's x input joined here; Z is the band-pass pin bp
 xcore vdd vss vinv x x vin bp nbias ccii_core

@@ -7,6 +7,7 @@ E {}
 T {Beta multiplier, 1 uA in each branch at tt} -160 -520 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -400 -360 0 0 {name=p_vss lab=vss}
+C {devices/ipin.sym} -400 -340 0 0 {name=p_ena lab=ena}
 C {devices/opin.sym} -400 -320 0 0 {name=p_nbias lab=nbias}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M_diode
 W=8
@@ -124,11 +125,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l21 lab=nbias}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l21 lab=kick_drain}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l22 lab=kick}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l23 lab=vdd}
 T {Injects current into M_diode while kick
-is low. Kept small so its gate capacitance
+is low and ena is high. Kept small so its gate capacitance
 couples little of the vdd ramp onto kick} 800 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=M_release
 W=1
@@ -169,3 +170,135 @@ core is still off. Charged by M_release
 in about 1 us.} 1280 -40 0 0 0.25 0.25 {}
 T {kick is not reset by a short dip of vdd: it discharges through the
 M_release drain junction only when vdd falls below it} 800 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M_kick_gate
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l900 lab=kick_drain}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l901 lab=ena}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l902 lab=nbias}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l903 lab=vss}
+T {Blocks the kick while ena is low. lvt at
+W/L = 2 conducts from the bottom of a vdd
+ramp and adds little to M_kick's resistance} 800 60 0 0 0.25 0.25 {}
+T {Enable} 1700 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M_disable_p
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -330 0 1 {name=l904 lab=vdd}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l905 lab=ena}
+C {devices/lab_pin.sym} 1720 -270 0 1 {name=l906 lab=disable}
+C {devices/lab_pin.sym} 1720 -300 0 1 {name=l907 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M_disable_n
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l908 lab=disable}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l909 lab=ena}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l910 lab=vss}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l911 lab=vss}
+T {Switch driver for disable, driving two small
+gates. Standard Vt at L=0.5: at the bank's
+L=0.15 the off device leaks 7 nA at fast} 1600 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M_rearm
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l912 lab=kick}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l913 lab=disable}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l914 lab=vss}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l915 lab=vss}
+T {Empties C_hold while ena is low, so the
+kick fires again when ena rises. Any size
+empties 0.2 pF in under 1 us, and L=1 keeps
+its leakage far below what M_release supplies} 1950 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=M_hold_nbias
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l916 lab=nbias}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l917 lab=disable}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l918 lab=vss}
+C {devices/lab_pin.sym} 2320 0 0 1 {name=l919 lab=vss}
+T {Holds nbias, and every sink of the
+macro with it, at vss. Standard Vt and
+L=2 keep its off leakage under 1e-4 of
+the 1 uA branch at fast} 2250 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -300 0 0 {name=M_hold_pbias
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -330 0 1 {name=l920 lab=vdd}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=l921 lab=ena}
+C {devices/lab_pin.sym} 2320 -270 0 1 {name=l922 lab=pbias}
+C {devices/lab_pin.sym} 2320 -300 0 1 {name=l923 lab=vdd}
+T {Holds pbias at vdd, so the top mirror
+and M_release stay off while nbias is held.
+Standard Vt and L=2 for leakage, as above} 2350 -380 0 0 0.25 0.25 {}

@@ -20,7 +20,7 @@ HOLD_WIDTH = 0.42
 HOLD_LENGTH = 0.15
 INVERTER_N_WIDTH = 0.42
 INVERTER_P_WIDTH = 0.84
-INVERTER_LENGTH = 0.15
+INVERTER_LENGTH = 0.5
 
 PORTS = [
     ("iopin", "vdd"), ("iopin", "vss"), ("iopin", "vcm"),
@@ -110,7 +110,7 @@ def build():
         plate_top, plate_bot = f"part{i}_top", f"part{i}_bot"
 
         # bit inverter
-        sheet.text(f"bit {i}: minimum regular-Vt inverter.\nIt is static, so only its leakage counts.", -2300, y - 160)
+        sheet.text(f"bit {i}: minimum-width regular-Vt inverter at L = 0.5 um.\nIt is static, so only its leakage counts: at L = 0.15 um the off pfet\nleaked 7 nA at fast, too much with ena low.", -2300, y - 160)
         sheet.mos(f"M_inverter_n{i}", "nfet_01v8", -2200, y + 60, INVERTER_N_WIDTH, INVERTER_LENGTH,
                   bit_n, bit, "vss", "vss")
         sheet.mos(f"M_inverter_p{i}", "pfet_01v8", -2200, y - 20, INVERTER_P_WIDTH, INVERTER_LENGTH,

@@ -6,6 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -400 -360 0 0 {name=p_vss lab=vss}
+C {devices/ipin.sym} -400 -340 0 0 {name=p_ena lab=ena}
 C {devices/ipin.sym} -400 -320 0 0 {name=p_nbias lab=nbias}
 C {devices/opin.sym} -400 -280 0 0 {name=p_vinv lab=vinv}
 C {devices/opin.sym} -400 -240 0 0 {name=p_vcm lab=vcm}
@@ -273,16 +274,16 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l24 lab=vss}
 T {One nbias unit, IB} 520 60 0 0 0.25 0.25 {}
 T {vinv rail} 900 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M_pass
-W=10
-L=0.5
+W=40
+L=2
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0.029
-nrs=0.029
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0.0072
+nrs=0.0072
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -294,7 +295,8 @@ C {devices/lab_pin.sym} 920 -300 0 1 {name=l28 lab=vdd}
 T {Carries the EA and the rail replica, about
 22 uA at tt. W/L=20 keeps the dropout near
 10 mV at slow, where pass_gate sits at vss
-and vinv follows vdd} 1000 -360 0 0 0.25 0.25 {}
+and vinv follows vdd. L=2, because at L=0.5
+it leaked 60 nA at fast with ena low} 1000 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -650 0 0 {name=C_gate
 W=40
 L=40
@@ -530,7 +532,7 @@ the EA's supply current moves} 660 880 0 0 0.25 0.25 {}
 T {vcm buffer} 1400 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 100 0 0 {name=M_tail
 W=2
-L=8
+L=4
 nf=1
 mult=1
 ad=0.58
@@ -547,20 +549,20 @@ C {devices/lab_pin.sym} 1520 70 0 1 {name=l53 lab=tail}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l54 lab=nbias}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l56 lab=vss}
-T {Half a unit, IB/2. A low tail keeps the
-pair's gm low, so the Miller capacitor
-needed at 100 pF load stays small} 1580 80 0 0 0.25 0.25 {}
+T {Four nbias units with M_tail_1 to M_tail_3, 4 IB.
+The pair's current sets the buffer's white noise,
+about 70 nV/rtHz at vcm with 0.5 uA a side} 1580 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -100 0 0 {name=M_input_feedback
-W=4
-L=1
+W=32
+L=2
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725
-nrs=0.0725
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
+nrd=0.0091
+nrs=0.0091
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -571,38 +573,38 @@ C {devices/lab_pin.sym} 1420 -70 0 1 {name=l59 lab=tail}
 C {devices/lab_pin.sym} 1420 -100 0 1 {name=l60 lab=vss}
 T {Pair with M_input_trip} 1250 -180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=M_input_trip
-W=4
-L=1
+W=32
+L=2
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725
-nrs=0.0725
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
+nrd=0.0091
+nrs=0.0091
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 -130 0 1 {name=l61 lab=drive}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l62 lab=trip}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l62 lab=reference}
 C {devices/lab_pin.sym} 1720 -70 0 1 {name=l63 lab=tail}
 C {devices/lab_pin.sym} 1720 -100 0 1 {name=l64 lab=vss}
-T {Weak inversion at 60 nA, which keeps
-the tail above 0.1 V with vcm at 0.53 V
-at slow} 1780 -140 0 0 0.25 0.25 {}
+T {Weak inversion at 0.5 uA, W/L = 16, which keeps
+the tail above 0.1 V with vcm at 0.52 V at slow.
+64 um2 a device for flicker} 1780 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=M_load_diode
-W=1
-L=2
+W=16
+L=4
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0.0181
+nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -611,19 +613,19 @@ C {devices/lab_pin.sym} 1420 -330 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=l66 lab=load}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l67 lab=load}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l68 lab=vdd}
-T {Pair with M_load_mirror,
-0.125 uA per square} 1250 -380 0 0 0.25 0.25 {}
+T {Pair with M_load_mirror, 0.125 uA per square
+like M_output_p, and 64 um2 for flicker} 1250 -380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=M_load_mirror
-W=1
-L=2
+W=16
+L=4
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0.0181
+nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -681,26 +683,440 @@ model bins make about 10 IB (2.4 uA at tt).
 The output is class A, so this must stay above
 the 1 uA that the pin may push in at the lowest IB} 2180 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -450 0 0 {name=C_miller
-W=46
-L=46
+W=92
+L=92
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -480 0 1 {name=l101 lab=miller_mid}
 C {devices/lab_pin.sym} 1900 -420 0 1 {name=l102 lab=vcm}
-T {About 4.4 pF, top plate away from vcm.
-Sized with R_zero for 100 pF on vcm with
-1 uA pushed in, where the output pole is lowest} 1980 -500 0 0 0.25 0.25 {}
+T {About 17 pF, top plate away from vcm. It scales
+with the pair's gm. Sized with R_zero for 100 pF on vcm
+with 1 uA pushed in, where the output pole is lowest} 1980 -500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -450 0 0 {name=R_zero
 W=0.35
-L=420
+L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 -480 0 1 {name=l103 lab=drive}
 C {devices/lab_pin.sym} 1800 -420 0 1 {name=l104 lab=miller_mid}
 C {devices/lab_pin.sym} 1780 -450 0 0 {name=l105 lab=vss}
-T {About 400 kohm. Puts a left-half-plane zero
-near 100 kHz, above the crossover, which buys
-back the margin at 100 pF and lets C_miller
-halve, so the output impedance halves too} 1500 -640 0 0 0.25 0.25 {}
+T {About 190 kohm. Puts a left-half-plane zero
+near 50 kHz, on the output pole at 100 pF with
+1 uA pushed in, which buys back the margin there} 1500 -640 0 0 0.25 0.25 {}
+T {Enable} 2600 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=M_disable_p
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -330 0 1 {name=l900 lab=vdd}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l901 lab=ena}
+C {devices/lab_pin.sym} 2620 -270 0 1 {name=l902 lab=disable}
+C {devices/lab_pin.sym} 2620 -300 0 1 {name=l903 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=M_disable_n
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=l904 lab=disable}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l905 lab=ena}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=l906 lab=vss}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=l907 lab=vss}
+T {Switch driver for disable, driving two small
+gates. Standard Vt at L=0.5: at the bank's
+L=0.15 the off device leaks 7 nA at fast} 2500 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -300 0 0 {name=M_hold_gate
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -330 0 1 {name=l908 lab=vdd}
+C {devices/lab_pin.sym} 2880 -300 0 0 {name=l909 lab=ena}
+C {devices/lab_pin.sym} 2920 -270 0 1 {name=l910 lab=pass_gate}
+C {devices/lab_pin.sym} 2920 -300 0 1 {name=l911 lab=vdd}
+T {Holds pass_gate at vdd, so M_pass is off.
+Only leakage opposes it. L=2 keeps its own
+leakage out of the vinv loop at fast} 2950 -380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -300 0 0 {name=M_hold_drive
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -330 0 1 {name=l912 lab=vdd}
+C {devices/lab_pin.sym} 3180 -300 0 0 {name=l913 lab=ena}
+C {devices/lab_pin.sym} 3220 -270 0 1 {name=l914 lab=drive}
+C {devices/lab_pin.sym} 3220 -300 0 1 {name=l915 lab=vdd}
+T {Holds drive at vdd, so M_output_p is off.
+Sized as M_hold_gate} 3250 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 0 0 0 {name=M_hold_vinv
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -30 0 1 {name=l916 lab=vinv}
+C {devices/lab_pin.sym} 2880 0 0 0 {name=l917 lab=disable}
+C {devices/lab_pin.sym} 2920 30 0 1 {name=l918 lab=vss}
+C {devices/lab_pin.sym} 2920 0 0 1 {name=l919 lab=vss}
+T {Holds vinv at vss against M_pass's leakage,
+about 5 nA at fast, and empties C_rail in a
+few us. L=1 keeps its own leakage from the rail} 2850 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M_hold_vcm
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -30 0 1 {name=l920 lab=vcm}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l921 lab=disable}
+C {devices/lab_pin.sym} 3220 30 0 1 {name=l922 lab=vss}
+C {devices/lab_pin.sym} 3220 0 0 1 {name=l923 lab=vss}
+T {Holds vcm at vss. W/L = 2 empties 100 pF
+on the pin within about 10 us} 3150 150 0 0 0.25 0.25 {}
+T {Reference filter} 900 480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C_filter
+W=100
+L=100
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1200 570 0 1 {name=l1200600a lab=reference}
+C {devices/lab_pin.sym} 1200 630 0 1 {name=l1200600b lab=vss}
+T {Timer} 1500 480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=M_timer_sink
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 870 0 1 {name=l908 lab=timer_feed}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=l909 lab=nbias}
+C {devices/lab_pin.sym} 1520 930 0 1 {name=l910 lab=vss}
+C {devices/lab_pin.sym} 1520 900 0 1 {name=l911 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=M_timer_diode
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l912 lab=vdd}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l913 lab=timer_feed}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l914 lab=timer_feed}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l915 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=M_timer_source
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l916 lab=vdd}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l917 lab=timer_feed}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l918 lab=timer}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l919 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 900 0 0 {name=C_timer
+W=32
+L=32
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1800 870 0 1 {name=l1800900a lab=timer}
+C {devices/lab_pin.sym} 1800 930 0 1 {name=l1800900b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M_timer_reset
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 870 0 1 {name=l920 lab=timer}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l921 lab=disable}
+C {devices/lab_pin.sym} 2120 930 0 1 {name=l922 lab=vss}
+C {devices/lab_pin.sym} 2120 900 0 1 {name=l923 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M_filter
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 570 0 1 {name=l900 lab=trip}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l901 lab=trip}
+C {devices/lab_pin.sym} 920 630 0 1 {name=l902 lab=reference}
+C {devices/lab_pin.sym} 920 600 0 1 {name=l903 lab=reference}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 900 0 0 {name=M_bypass
+W=4
+L=0.35
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 870 0 1 {name=l904 lab=trip}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l905 lab=release}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l906 lab=reference}
+C {devices/lab_pin.sym} 920 900 0 1 {name=l907 lab=reference}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=M_settling_p
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l908 lab=vdd}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l909 lab=timer}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l910 lab=settling}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l911 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=M_settling_n
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 870 0 1 {name=l912 lab=settling}
+C {devices/lab_pin.sym} 2380 900 0 0 {name=l913 lab=timer}
+C {devices/lab_pin.sym} 2420 930 0 1 {name=l914 lab=vss}
+C {devices/lab_pin.sym} 2420 900 0 1 {name=l915 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 600 0 0 {name=M_release_p
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 570 0 1 {name=l916 lab=vdd}
+C {devices/lab_pin.sym} 2680 600 0 0 {name=l917 lab=settling}
+C {devices/lab_pin.sym} 2720 630 0 1 {name=l918 lab=release}
+C {devices/lab_pin.sym} 2720 600 0 1 {name=l919 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 900 0 0 {name=M_release_n
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 870 0 1 {name=l920 lab=release}
+C {devices/lab_pin.sym} 2680 900 0 0 {name=l921 lab=settling}
+C {devices/lab_pin.sym} 2720 930 0 1 {name=l922 lab=vss}
+C {devices/lab_pin.sym} 2720 900 0 1 {name=l923 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 250 0 0 {name=M_tail_1
+W=2
+L=4
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 220 0 1 {name=l900 lab=tail}
+C {devices/lab_pin.sym} 1580 250 0 0 {name=l901 lab=nbias}
+C {devices/lab_pin.sym} 1620 280 0 1 {name=l902 lab=vss}
+C {devices/lab_pin.sym} 1620 250 0 1 {name=l903 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 250 0 0 {name=M_tail_2
+W=2
+L=4
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 220 0 1 {name=l904 lab=tail}
+C {devices/lab_pin.sym} 1680 250 0 0 {name=l905 lab=nbias}
+C {devices/lab_pin.sym} 1720 280 0 1 {name=l906 lab=vss}
+C {devices/lab_pin.sym} 1720 250 0 1 {name=l907 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 250 0 0 {name=M_tail_3
+W=2
+L=4
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 220 0 1 {name=l908 lab=tail}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l909 lab=nbias}
+C {devices/lab_pin.sym} 1820 280 0 1 {name=l910 lab=vss}
+C {devices/lab_pin.sym} 1820 250 0 1 {name=l911 lab=vss}
+T {Pseudo-resistor in deep subthreshold with its gate
+on trip, above 5 Gohm at fast. Its body sits on reference,
+so no junction on that node is biased and no leakage
+or gmin current pulls reference off trip} 700 660 0 0 0.25 0.25 {}
+T {About 20 pF. With M_filter the corner sits near 1 Hz
+at fast and far lower at tt, so neither trip's noise nor
+nbias's reaches vcm. The buffer's own noise is left} 1250 660 0 0 0.25 0.25 {}
+T {Shorts M_filter until the timer runs out, so reference
+follows trip at power-up and after ena. W/L = 11 fills
+C_filter in a few us at slow, where its gate sees only
+trip. Body on reference as M_filter} 700 960 0 0 0.25 0.25 {}
+T {A long copy of an nbias unit, about 7 nA} 1400 960 0 0 0.25 0.25 {}
+T {1:8 mirror, about 1 nA into C_timer} 1600 520 0 0 0.25 0.25 {}
+T {About 2 pF. It crosses the inverter's threshold
+about 1.5 ms after the bias starts at tt (0.95 ms at
+fast, 1.8 ms at slow). That outlasts a 1 ms vdd ramp:
+the filter must not close before vcm is final} 1700 960 0 0 0.25 0.25 {}
+T {Empties C_timer while ena is low,
+so the next wake bypasses the filter again} 2050 1060 0 0 0.25 0.25 {}
+T {Two inverters square the timer's slow ramp, so
+M_bypass opens at once. L=0.5 for leakage at fast.
+Their through current flows only while the timer crosses} 2350 960 0 0 0.25 0.25 {}
