@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := build/xschem/ccii_ea.spice build/xschem/ccii_xstage.spice build/xschem/ccii_zmirror.spice
 
-.PHONY: all netlists layout picture requirements test response crossings curves trim-records clean
+.PHONY: all netlists layout picture requirements test response crossings curves trim-records thd-records clean
 
 all: netlists layout
 
@@ -62,12 +62,12 @@ response: netlists layout requirements
 CROSSINGS := slow_1v4,fast_1v2,ss_passives_low,ff_passives_high
 crossings: netlists layout
 	@mkdir -p build/crossings
-	signoff sim benches/crossings.toml startup xloop vcmloop vinvloop trim --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml startup wake xloop vcmloop vinvloop trim --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/runs > build/crossings/figures.txt 2>&1; \
 	  status=$$?; cat build/crossings/figures.txt; exit $$status
 
 # the datasheet's curves and figures at tt, slow and fast, nominal sample, outside CI
-CURVE_BENCHES := supply psrr response noise f0_code thd250 thd500 thd thd2k thd3k thd4k
+CURVE_BENCHES := supply psrr response noise f0_code thd250 thd500 thd thd2k thd3k thd4k thd6k thd8k thd_bp
 SIGNOFF_VALUES ?= build/signoff/biquad/spec/values.csv
 # signoff sim exits 1 where a row misses at a corner outside its own list (idd at fast), so
 # only a status above 1 stops here. It empties its folder first, and the readers below fail
@@ -96,6 +96,16 @@ trim-records: netlists layout requirements
 	  --out build/records/agreement > build/records/agreement.txt 2>&1; status=$$?; tail -8 build/records/agreement.txt; test $$status -le 1
 	$(PYTHON) benches/trim_records.py build/records doc/trim_records.rst doc/trim_records.png \
 	  "commit $$(git rev-parse --short HEAD)"
+
+# THD at 1 kHz over 32 mismatch samples at tt and slow, outside CI. A sample over the limit makes
+# signoff sim exit 1, and the summary counts it, so only a status above 1 stops here.
+thd-records: netlists layout requirements
+	@mkdir -p build/thd_records
+	signoff sim signoff/biquad.toml thd --corner tt,slow --samples 32 -j $(JOBS) \
+	  --out build/thd_records/runs > build/thd_records/sim.txt 2>&1; status=$$?; tail -5 build/thd_records/sim.txt; test $$status -le 1
+	$(PYTHON) benches/thd_records.py build/thd_records/runs build/thd_records/summary.md \
+	  "commit $$(git rev-parse --short HEAD)$$(git status --short | grep -q . && echo ', with uncommitted changes in the tree')"
+	cat build/thd_records/summary.md
 
 clean:
 	rm -rf build

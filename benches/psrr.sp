@@ -1,4 +1,4 @@
-* psrr: rejection of a ripple on vdd at lp and vcm, nominal code, vin held at vcm
+* psrr: rejection of a ripple on vdd at lp, vcm and lp - vcm, nominal code, vin held at vcm
 .include ../spice/biquad_lp.spice
 .include fixture.spice
 
@@ -29,27 +29,37 @@ end
 ac dec 50 10 100k
 let lp_db = db(v(lp))
 let vcm_db = db(v(vcm))
+* the next stage reads lp against the vcm reference
+let lpvcm_db = db(v(lp) - v(vcm))
 
 * A failed meas keeps the old value, so each starts far out of range and is checked.
 let lp_217 = 1e9
 let lp_1k = 1e9
 let vcm_217 = 1e9
 let vcm_1k = 1e9
+let lpvcm_217 = 1e9
+let lpvcm_1k = 1e9
 meas ac lp_217 find lp_db at=217
 meas ac lp_1k find lp_db at=1k
 meas ac vcm_217 find vcm_db at=217
 meas ac vcm_1k find vcm_db at=1k
+meas ac lpvcm_217 find lpvcm_db at=217
+meas ac lpvcm_1k find lpvcm_db at=1k
 
 if $running = 1
-  if lp_217 < 1e8 & lp_1k < 1e8 & vcm_217 < 1e8 & vcm_1k < 1e8
+  if lp_217 < 1e8 & lp_1k < 1e8 & vcm_217 < 1e8 & vcm_1k < 1e8 & lpvcm_217 < 1e8 & lpvcm_1k < 1e8
     let psrr_lp_217_db = -lp_217
     let psrr_lp_1k_db = -lp_1k
     let psrr_vcm_217_db = -vcm_217
     let psrr_vcm_1k_db = -vcm_1k
+    let psrr_lp_vcm_217_db = -lpvcm_217
+    let psrr_lp_vcm_1k_db = -lpvcm_1k
     echo "psrr_lp_217_db = $&psrr_lp_217_db"
     echo "psrr_lp_1k_db = $&psrr_lp_1k_db"
     echo "psrr_vcm_217_db = $&psrr_vcm_217_db"
     echo "psrr_vcm_1k_db = $&psrr_vcm_1k_db"
+    echo "psrr_lp_vcm_217_db = $&psrr_lp_vcm_217_db"
+    echo "psrr_lp_vcm_1k_db = $&psrr_lp_vcm_1k_db"
   else
     echo "psrr: a measure failed, no rejection printed"
   end

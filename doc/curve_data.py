@@ -119,6 +119,20 @@ def read_figures(path, names):
     return found
 
 
+def figure_table(runs, figures, decks, corners=CORNERS):
+    """Markdown rows of every bench's named figures at each corner, from a signoff sim folder's runs.
+
+    Decks print into run.log and command benches into command.log.
+    """
+    lines = ["| Bench | Figure | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for bench, names in figures.items():
+        log = "run.log" if bench in decks else "command.log"
+        values = {corner: read_figures(Path(runs) / bench / corner / log, names) for corner in corners}
+        for name in names:
+            lines.append(f"| {bench} | {name} | " + " | ".join(f"{values[corner][name]:g}" for corner in corners) + " |")
+    return lines
+
+
 def read_limits(config, names):
     """min, max and unit of the named [[spec]] rows of a sign-off configuration and the files that it includes."""
     rows = {}

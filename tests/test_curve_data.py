@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from doc.curve_data import (CurveDataError, read_f0_code, read_figures, read_limits, read_noise_density,
-                            read_response, read_samples)
+from doc.curve_data import (CurveDataError, figure_table, read_f0_code, read_figures, read_limits,
+                            read_noise_density, read_response, read_samples)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -212,3 +212,106 @@ def test_spread_plot_draws_a_whole_run(tmp_path):
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert target.stat().st_size > 1000
+
+
+# the table of curve figures
+
+PSRR = ["psrr_lp_217_db", "psrr_lp_vcm_217_db", "psrr_lp_vcm_1k_db"]
+
+
+def psrr_runs(tmp_path, values):
+    """A runs folder with the psrr case at each corner, its lp - vcm rejection at 1 kHz set per corner."""
+    text = (CASES / "psrr_run.log").read_text()
+    for corner, value in values.items():
+        folder = tmp_path / "psrr" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text.replace("psrr_lp_vcm_1k_db = 52.0", f"psrr_lp_vcm_1k_db = {value}"))
+    return tmp_path
+
+
+def test_figure_table_known_answer(tmp_path):
+    runs = psrr_runs(tmp_path, {"tt": 52.0, "slow": 38.5, "fast": 61.25})
+    lines = figure_table(runs, {"psrr": PSRR}, {"psrr"})
+    assert lines[0] == "| Bench | Figure | tt | slow | fast |"
+    assert lines[3] == "| psrr | psrr_lp_vcm_217_db | 67 | 67 | 67 |"
+    assert lines[4] == "| psrr | psrr_lp_vcm_1k_db | 52 | 38.5 | 61.25 |"
+
+
+def test_figure_table_keeps_the_corners_apart(tmp_path):
+    runs = psrr_runs(tmp_path, {"tt": 61.25, "slow": 38.5, "fast": 52.0})
+    assert figure_table(runs, {"psrr": PSRR}, {"psrr"})[4] == "| psrr | psrr_lp_vcm_1k_db | 61.25 | 38.5 | 52 |"
+
+
+def test_figure_table_fails_on_a_missing_figure_or_run(tmp_path):
+    runs = psrr_runs(tmp_path, {"tt": 52.0, "slow": 38.5, "fast": 61.25})
+    log = runs / "psrr" / "slow" / "run.log"
+    log.write_text(log.read_text().replace("psrr_lp_vcm_217_db = 67.0", "psrr: a measure failed"))
+    with pytest.raises(CurveDataError, match="psrr_lp_vcm_217_db"):
+        figure_table(runs, {"psrr": PSRR}, {"psrr"})
+    log.unlink()
+    with pytest.raises(CurveDataError):
+        figure_table(runs, {"psrr": ["psrr_lp_1k_db"]}, {"psrr"})
+    with pytest.raises(CurveDataError):
+        figure_table(runs, {"psrr": PSRR}, set())
+
+
+def test_curve_figures_lists_the_new_rejection():
+    from doc.curve_figures import FIGURES
+    assert {"psrr_lp_vcm_217_db", "psrr_lp_vcm_1k_db"} <= set(FIGURES["psrr"])
+    assert FIGURES["thd_bp"] == ["tone_hz", "thd_db"]
+
+
+# the THD plot against frequency, with bp at f0
+
+THD_BENCHES = ["thd250", "thd500", "thd", "thd2k", "thd3k", "thd4k", "thd6k", "thd8k"]
+
+
+def thd_runs(tmp_path):
+    lp = (CASES / "command.log").read_text()
+    for bench in THD_BENCHES:
+        for corner in ("tt", "slow", "fast"):
+            folder = tmp_path / "runs" / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(lp)
+    for corner in ("tt", "slow", "fast"):
+        folder = tmp_path / "runs" / "thd_bp" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text((CASES / "thd_bp_command.log").read_text())
+    return tmp_path / "runs"
+
+
+def plot_thd(tmp_path, runs):
+    target = tmp_path / "thd.png"
+    environment = dict(os.environ, MPLCONFIGDIR=str(tmp_path / "matplotlib"))
+    result = subprocess.run([sys.executable, "doc/plot_thd_frequency.py", str(runs), str(target)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    return result, target
+
+
+def test_thd_plot_draws_lp_to_8k_and_bp(tmp_path):
+    result, target = plot_thd(tmp_path, thd_runs(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert target.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("bench, old, new", [
+    ("thd8k", "thd_db = -66.53", "thd: no figure"),
+    ("thd_bp", "tone_hz = 8010", ""),
+    ("thd_bp", "thd_db = -30.98", "thd_db = -30.9.8"),
+])
+def test_thd_plot_fails_without_a_figure(tmp_path, bench, old, new):
+    runs = thd_runs(tmp_path)
+    log = runs / bench / "slow" / "command.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new))
+    result, target = plot_thd(tmp_path, runs)
+    assert result.returncode != 0
+    assert "CurveDataError" in result.stderr
+    assert not target.exists()
+
+
+def test_thd_plot_fails_without_the_bp_run(tmp_path):
+    runs = thd_runs(tmp_path)
+    (runs / "thd_bp" / "fast" / "command.log").unlink()
+    result, target = plot_thd(tmp_path, runs)
+    assert result.returncode != 0 and not target.exists()

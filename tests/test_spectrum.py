@@ -49,3 +49,13 @@ def test_bad_waveforms_fail():
         tones(time, value, [1e3, 1.5e3], periods=1)
     with pytest.raises(SpectrumError):
         thd_db(time, 0 * value, 1e3, periods=2)
+
+
+def test_distortion_of_a_band_pass_tone_on_a_coarse_grid():
+    # the bp bench's tone is the trimmed f0 rounded to 1 Hz, sampled near 1 us as in its transient
+    frequency = 8010.0
+    time = uneven_time(2e-3 + 4 / frequency, 2500, seed=5)
+    phase = 2 * math.pi * frequency * time
+    value = 0.52 + 0.2 * np.sin(phase) + 0.0056 * np.sin(2 * phase + 1.0) + 0.0006 * np.sin(3 * phase)
+    expected = 20 * math.log10(math.hypot(0.0056, 0.0006) / 0.2)
+    assert thd_db(time, value, frequency, periods=4) == pytest.approx(expected, abs=0.2)
