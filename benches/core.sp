@@ -4,11 +4,11 @@ Conveyor core with its filter loads: alpha, beta, Zx, Z port, EA gain, Z noise a
 
 * supply and bias, with one inv_bias for each core because each sets the current of one EA
 Vdd vdd 0 {vdd}
-Xbias vdd 0 nbias bias_gen
-Xinvbiasa vdd 0 nbias vinva vcma inv_bias
-Xinvbiasb vdd 0 nbias vinvb vcmb inv_bias
-Xinvbiasc vdd 0 nbias vinvc vcmc inv_bias
-Xinvbiasd vdd 0 nbias vinvd vcmd inv_bias
+Xbias vdd 0 vdd nbias bias_gen
+Xinvbiasa vdd 0 vdd nbias vinva vcma inv_bias
+Xinvbiasb vdd 0 vdd nbias vinvb vcmb inv_bias
+Xinvbiasc vdd 0 vdd nbias vinvc vcmc inv_bias
+Xinvbiasd vdd 0 vdd nbias vinvd vcmd inv_bias
 
 * A: the filter around the core, for beta, Zx, the EA gain and the supply current
 Vsupa vdd vdda 0
