@@ -80,6 +80,7 @@ curves: netlists layout requirements
 	$(PYTHON) doc/curve_figures.py build/curves/runs/spec > build/curves/figures.md
 	cat build/curves/figures.md
 	$(PYTHON) doc/plot_response_corners.py build/curves/runs/spec/response doc/response_corners.png
+	$(PYTHON) doc/plot_response_corners.py build/curves/runs/spec/response doc/bp_response_corners.png bp
 	$(PYTHON) doc/plot_noise_density.py build/curves/runs/spec/noise doc/noise_density.png
 	$(PYTHON) doc/plot_thd_frequency.py build/curves/runs/spec doc/thd_frequency.png
 	$(PYTHON) doc/plot_f0_code.py build/curves/runs/spec/f0_code doc/f0_code.png

@@ -16,9 +16,11 @@ with Fixture(folder, extra=["vsource src vcm dc 0 ac 1"]) as fixture:
     trimmed = trim_fixture(fixture)
     fitted = f0_of(fixture)
     data = fixture.table("v(lp)/v(vin)", "ac dec 40 100 100k")
+    band_pass = fixture.table("v(bp)/v(vin)")
 
-np.savetxt(folder / "response.txt", data[:, :3],
-           header=f"frequency re im; code {trimmed['code']}, f0 {fitted['f0_hz']:.1f} Hz, Q {fitted['q']:.4f}")
+header = f"frequency re im; code {trimmed['code']}, f0 {fitted['f0_hz']:.1f} Hz, Q {fitted['q']:.4f}"
+np.savetxt(folder / "response.txt", data[:, :3], header=header)
+np.savetxt(folder / "bp_response.txt", band_pass[:, :3], header=header)
 print(f"code = {trimmed['code']}")
 print(f"f0_hz = {fitted['f0_hz']:.2f}")
 print(f"q = {fitted['q']:.4f}")

@@ -7,7 +7,9 @@ filter with an 8 kHz corner, built on one negative second-generation current
 conveyor (CCII-) in the single-CCII- biquad of "Inverter-Based Low-Voltage CCII-
 Design and Its Filter Application" (Section 3). It runs from a zinc-air cell
 rail of 1.2 to 1.4 V over 0 to 70 C, and f0 is trimmed once in production
-through a six-bit capacitor bank on static pins.
+through a six-bit capacitor bank on static pins. The conveyor's Z node is a
+second output, bp, with the band-pass response on the same poles, and the pin
+ena powers the macro down.
 
 Design
 ------
@@ -71,9 +73,15 @@ Pins
    * - lp
      - output
      - low-pass output, high impedance, for a load of 0 to 1 pF
+   * - bp
+     - output
+     - band-pass output (the conveyor's Z node), inverting, unbuffered, for one gate of about 0.2 pF that is in place during the trim
    * - vcm
      - output
      - analog ground (about 0.5 V) for the upstream stage's reference, 0 to 100 pF and up to 1 uA DC
+   * - ena
+     - input
+     - static CMOS level, active high; low powers the macro down
    * - trim0 to trim5
      - input
      - static CMOS levels, trim5 the MSB; a high bit adds capacitance, so code 0 gives the highest f0
@@ -94,11 +102,15 @@ Operating conditions
      - 400 mVpp around vcm
    * - Load on lp
      - 0 to 1 pF, in place during the trim and within 0.1 pF of it afterwards
+   * - Load on bp
+     - one gate of about 0.2 pF, in place during the trim
+   * - ena
+     - vdd for on, vss for off
 
 Every figure below is held at three corners: tt (1.3 V, 27 C), slow (ss, res
 and cap high, 1.2 V, 0 C) and fast (ff, res and cap low, 1.4 V, 70 C). The
-benches feed vin through 10 kohm from a source referred to vcm and load lp with
-1 pF.
+benches feed vin through 10 kohm from a source referred to vcm, load lp with
+1 pF and bp with 0.2 pF, and hold ena high unless they test it.
 
 Trim procedure
 --------------
@@ -118,6 +130,66 @@ the transistors in the trim bench at every corner and mismatch sample, and on
 the model for the trim records. Over 600 model samples it leaves f0 within 7953
 to 8047 Hz at 27 C and 1.3 V (see `Trim records`_).
 
+Band-pass output
+----------------
+
+bp is the conveyor's Z node. Working the nodes with an ideal conveyor gives
+
+.. math::
+
+   \frac{bp - vcm}{vin} = \frac{-s C_1 R_z}{s^2 C_1 C_{1z} R_{x1} R_z + s (C_1 + C_{1z}) R_{x1} + 1}
+
+an inverting band-pass on the low-pass poles whose gain at f0 is C1 Rz / ((C1 +
+C1z) Rx1) = 1 with C1 = C1z and Rz = 2 Rx1. With the conveyor's voltage gain
+beta and current gain 1 - e the gain at f0 is beta (1 - 2e) / (1 + e), so the
+current gain weighs three times as much on bp as on Q. The present core copies
+X to Z with -Iz/Ix of 1.025 to 1.053 (own row current_gain, open), which puts
+bp 0.82 to 0.98 dB high at f0 over the corners (sign-off run, extracted core).
+
+bp is unbuffered. Its load adds to the capacitance on Z and lowers f0 and bp's
+gain at f0 by Cz/C, so it must be one stated gate of about 0.2 pF, in place
+during the trim; the trim then removes its f0 shift. Its DC level is vcm plus
+Rz times the Z offset current. bp is noisier than lp, because a noise current
+at Z reaches bp through the whole of Rz below f0: 92.9 to 109.3 uVrms from 100
+Hz to 8 kHz (own row bp_noise, limit 125 uVrms). For 400 mVpp at bp at f0 the
+THD is -28.4 to -31.9 dB (stretch row bp_thd), so bp suits a detector or a
+level estimate better than a signal path at full scale.
+
+Enable
+------
+
+ena is a static CMOS input, active high, at vdd or vss. Low, bias_gen and
+inv_bias stop: nbias, vinv and vcm are held at vss, the conveyor carries no
+current, and the macro draws leakage only. Rising, the bias starts through its
+start-up branch as at power-up, and the vcm reference's filter is bypassed until
+the bias has settled. The trim pins keep their code in both modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Supply current with ena high (uA)
+     - 32.0
+     - 22.7
+     - 44.0
+   * - Supply current with ena low, code 63 (nA)
+     - 0.34
+     - 0.13
+     - 24.2
+   * - Wake: ena at vdd/2 to bias and vcm within 2 % (us)
+     - 32.7
+     - 53.1
+     - 18.3
+
+The currents with ena low and the wake times are from the sign-off run
+(``idd_off`` and ``wake``, extracted core, nominal sample); the supply current
+with ena high is the ``supply`` bench, at tt in the sign-off run and at slow and
+fast in ``make curves``. ``wake`` times the worse of a first rise after
+power-up with ena low and a second rise after ena was low again.
+
 Characteristics
 ---------------
 
@@ -125,7 +197,7 @@ Every row of the specification and every own row of the project is listed with
 its limit, its worst figure and where that figure was found. "Sign-off run"
 is ``signoff run signoff/biquad.toml`` and ``signoff run
 signoff/ccii_core.toml`` as ``.ci/run`` ran them on a clean clone of commit
-0d15b91, with an empty HOME. "Extracted" means that the conveyor core is simulated from
+f514a46, with an empty HOME. "Extracted" means that the conveyor core is simulated from
 its extraction and every other cell from its schematic. sign-off's own table
 labels these runs "schematic" because three of the four cells are schematics.
 
@@ -141,103 +213,103 @@ labels these runs "schematic" because three of the four cells are schematics.
      - Run
    * - f0_trimmed: f0 after trim at 1.2 and 1.4 V, 27 C, 8 samples
      - 7840 to 8160 Hz
-     - 7943 Hz (7943 to 8050)
-     - slow, 1.2 V, sample 7
+     - 7945.7 Hz (7945.7 to 8040.7)
+     - slow, 1.2 V, sample 2
      - extracted
      - sign-off run
    * - f0_temp: f0 at 0 and 70 C, code held, 8 samples
      - 7360 to 8640 Hz
-     - 7760 Hz (7760 to 8155)
-     - slow, 70 C, sample 7
+     - 7758.3 Hz (7758.3 to 8151.6)
+     - slow, 70 C, sample 2
      - extracted
      - sign-off run
    * - q: Q at the trimmed code, 8 samples
      - 0.639 to 0.781
-     - 0.7794 (0.7111 to 0.7794)
+     - 0.7657 (0.7154 to 0.7657)
      - slow, sample 1
      - extracted
      - sign-off run
    * - gain_1k: gain at 1 kHz at the trimmed code
      - -0.3 to 0.3 dB
-     - 0.021 dB (0.011 to 0.021)
+     - 0.020 dB (0.010 to 0.020)
      - slow
      - extracted
      - sign-off run
    * - thd: 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV
      - -54 dB at most
-     - -59.4 dB (-67.8 to -59.4)
+     - -59.4 dB (-68.1 to -59.4)
      - slow
      - extracted
      - sign-off run
-   * - noise: output noise, 100 Hz to 8 kHz
+   * - noise: output noise at lp, 100 Hz to 8 kHz
      - 60 uVrms at most
-     - 46.7 uVrms (40.5 to 46.7)
+     - 36.3 uVrms (32.7 to 36.3)
      - fast
      - extracted
      - sign-off run
    * - pm: X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples
      - 50 degrees at least
-     - 57.7 degrees (57.7 to 84.3)
-     - fast, sample 3
+     - 59.3 degrees (59.3 to 84.8)
+     - fast, sample 2
      - extracted
      - sign-off run
    * - pm_core: the same on the drawn core alone
      - 50 degrees at least
-     - 57.7 degrees (57.7 to 84.3)
-     - fast, sample 3
+     - 59.3 degrees (59.3 to 84.8)
+     - fast, sample 2
      - extracted
      - sign-off run (ccii_core)
-   * - idd: supply current, idle
+   * - idd: supply current, idle, ena high
      - 40 uA at most, tt
-     - 31.5 uA
+     - 32.0 uA
      - tt
      - extracted
      - sign-off run
    * - trim_span: f0 at code 0 over f0 at code 63
      - 1.70 at least
-     - 1.748 (1.748 to 1.756)
+     - 1.741 (1.741 to 1.746)
      - slow
      - extracted core, schematic banks
      - sign-off run
    * - trim_step: largest step between adjacent codes
      - 1 % at most
-     - 1.208 % (1.193 to 1.208), unmet
+     - 1.192 % (1.183 to 1.192), unmet
      - fast
      - extracted core, schematic banks
      - sign-off run
    * - function_typ: 32 kHz against 1 kHz from power-up, nominal code
      - 21 to 27 dB, tt
-     - 24.9 dB
+     - 25.1 dB
      - tt
      - extracted
      - sign-off run
    * - function: the same, untrimmed
      - 16 dB at least
-     - 20.4 dB (20.4 to 29.3)
+     - 20.7 dB (20.7 to 29.4)
      - fast
      - extracted
      - sign-off run
    * - startup: from vdd at 95 %, ramps of 1 us and 1 ms
      - 200 us at most
-     - 17.1 us (0 to 17.1)
-     - fast, 1 us ramp
+     - 30.5 us (0 to 30.5)
+     - slow, 1 us ramp
      - extracted
      - sign-off run
    * - model_f0: model against transistors on f0
      - 2 % at most
-     - 0.229 % (0.157 to 0.229)
+     - 0.177 % (0.066 to 0.177)
      - slow
      - model and extracted
      - sign-off run
    * - model_trim: the model's code on the transistors at 27 C
      - 7840 to 8160 Hz
-     - 8032.8 Hz (8008.7 to 8032.8)
-     - fast
+     - 8024.6 Hz (8002.2 to 8024.6)
+     - slow
      - model and extracted
      - sign-off run
    * - dynamic_range: 400 mVpp over the model's noise (stretch)
      - 72 dB at least
-     - 69.66 dB (69.66 to 70.92), unmet
+     - 71.86 dB (71.86 to 72.80), unmet at fast
      - fast
      - model
      - sign-off run
@@ -249,58 +321,108 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - startup_vcm (own): vcm after start-up
      - 0.40 to 0.65 V
-     - 0.488 V (0.488 to 0.518)
+     - 0.489 V (0.489 to 0.519)
      - fast, 1 us ramp
      - extracted
      - sign-off run
    * - vcm_pm (own): vcm buffer, 0 and 100 pF, 4 samples
      - 50 degrees at least
-     - 65.6 degrees
+     - 74.9 degrees
      - slow, sample 1
      - extracted
      - sign-off run
    * - vinv_pm (own): vinv rail follower, 4 samples
      - 50 degrees at least
-     - 77.7 degrees
-     - fast, sample 1
+     - 77.2 degrees
+     - fast, sample 4
      - extracted
      - sign-off run
-   * - f0_trimmed_unloaded (own): trimmed and used with no load
+   * - f0_trimmed_unloaded (own): trimmed and used with no load on lp
      - 7840 to 8160 Hz
-     - 8084 Hz (7949 to 8084)
-     - fast, 1.4 V
+     - 7955.8 Hz (7955.8 to 8013.8)
+     - slow, 1.2 V
      - extracted
      - sign-off run
    * - gain_1k_mismatch (own): gain at 1 kHz, 8 samples
      - -0.3 to 0.3 dB
-     - +0.80 dB (-0.43 to +0.80), open
-     - tt, sample 2
+     - -0.53 dB (-0.53 to +0.33), open, out of reach
+     - slow, sample 2
      - extracted
      - sign-off run
    * - thd_mismatch (own): THD at 1 kHz, 4 samples
      - -54 dB at most
-     - -34.0 dB (-56.4 to -34.0), open
+     - -41.7 dB (-53.0 to -41.7), open, out of reach
      - slow, sample 2
      - extracted
      - sign-off run
    * - thd_4k (own, stretch): 400 mVpp out at 4 kHz
      - -54 dB at most
-     - -38.0 dB (-40.7 to -38.0), unmet
+     - -38.1 dB (-40.8 to -38.1), unmet
      - slow
      - extracted
      - sign-off run
+   * - bp_gain_f0 (own): gain from vin to bp at f0
+     - -1 to +1 dB
+     - 0.98 dB (0.82 to 0.98)
+     - fast
+     - extracted
+     - sign-off run
+   * - bp_gain_f0_mismatch (own): the same, 8 samples
+     - -1 to +1 dB
+     - 0.94 dB (0.26 to 0.94)
+     - fast, sample 8
+     - extracted
+     - sign-off run
+   * - bp_noise (own): output noise at bp, 100 Hz to 8 kHz
+     - 125 uVrms at most
+     - 109.3 uVrms (92.9 to 109.3)
+     - fast
+     - extracted
+     - sign-off run
+   * - bp_thd (own, stretch): 400 mVpp at bp at f0
+     - -54 dB at most
+     - -28.4 dB (-31.9 to -28.4), unmet
+     - slow
+     - extracted
+     - sign-off run
+   * - current_gain (own): -Iz/Ix at 1 kHz
+     - 0.99 to 1.01
+     - 1.053 (1.025 to 1.053), open, out of reach
+     - fast
+     - extracted
+     - sign-off run
+   * - idd_off (own): supply current with ena low, code 63
+     - 100 nA at most
+     - 24.2 nA (0.13 to 24.2)
+     - fast
+     - extracted
+     - sign-off run
+   * - wake (own): from ena rising to settled bias and vcm
+     - 200 us at most
+     - 53.1 us (18.3 to 53.1)
+     - slow
+     - extracted
+     - sign-off run
+   * - model_bp (own): model against transistors on bp's gain at f0
+     - 0.3 dB at most
+     - 0.025 dB (0.021 to 0.025)
+     - fast
+     - model and extracted
+     - sign-off run
 
 The planted faults of the sign-off run are caught: the crossed Z mirror (a CCII+)
-fails function_typ, the skipped Rx1 segment fails q, and the crossed pair in the
+fails function_typ, the skipped Rx1 segment fails q, the start-up kick's series
+switch driven from the wrong level fails wake, and the crossed pair in the
 layout fails lvs.
 
 Supply current and rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``make curves`` (``supply`` and ``psrr`` benches, nominal sample,
-extracted core, at the nominal code 27). The rejection is the ripple on vdd over
-the ripple that reaches lp or vcm, both against ground. Only the supply current
-at tt is a row.
+From ``make curves`` on commit f514a46 (``supply`` and ``psrr`` benches,
+nominal sample, extracted core, at the nominal code 27). The rejection is the
+ripple on vdd over the ripple that reaches lp or vcm against ground, and lp
+against vcm as the next stage sees it when it takes its reference from vcm.
+Only the supply current at tt is a row.
 
 .. list-table::
    :header-rows: 1
@@ -309,48 +431,60 @@ at tt is a row.
      - idd (uA)
      - vdd to lp, 217 Hz / 1 kHz (dB)
      - vdd to vcm, 217 Hz / 1 kHz (dB)
+     - vdd to lp - vcm, 217 Hz / 1 kHz (dB)
    * - tt
-     - 31.5
-     - 28.2 / 27.0
-     - 28.3 / 27.5
+     - 32.0
+     - 49.7 / 37.1
+     - 52.8 / 40.3
+     - 60.2 / 47.0
    * - slow
-     - 22.2
-     - 13.3 / 13.1
-     - 13.1 / 13.1
+     - 22.7
+     - 46.0 / 34.1
+     - 50.2 / 37.5
+     - 47.9 / 43.6
    * - fast
-     - 43.2
-     - 32.6 / 31.0
-     - 32.8 / 31.7
+     - 43.9
+     - 53.2 / 39.7
+     - 56.7 / 43.2
+     - 62.2 / 49.2
 
-vcm follows vdd, and lp follows vcm because the bench refers vin to it, so the
-two figures nearly agree. Where the upstream stage takes its reference from vcm,
-as the pin is meant for, the ripple is common to the signal and its reference.
+The filtered vcm reference no longer follows vdd above about 1 Hz, so the
+rejection at lp and vcm rose from 13 to 33 dB in the first release to 34 to 57
+dB. Most of what reaches lp also reaches vcm, so a stage that takes vcm as its
+reference sees 44 to 62 dB.
 
 Curves
 ~~~~~~
 
-The plots are drawn by the scripts in ``doc/`` from ``make curves`` (nominal
-sample, extracted core), except the mismatch spread, which comes from a
-sign-off run's ``values.csv``.
+The plots are drawn by the scripts in ``doc/`` from ``make curves`` on commit
+f514a46 (nominal sample, extracted core), except the mismatch spread, which
+comes from the sign-off run's ``values.csv``.
 
 Trimmed response at each corner, trimmed at 27 C and 1.3 V and shown at the
 corner's own supply and temperature:
 
 .. image:: response_corners.png
 
-Output noise density at the trimmed code (44.5, 40.5 and 46.7 uVrms from 100 Hz
-to 8 kHz at tt, slow and fast):
+Band-pass response at bp at each corner, under the same conditions. Below f0
+bp levels out near -25 dB instead of falling on, because the X pair's own
+output conductance (33 to 45 nS) copies vin into Z:
+
+.. image:: bp_response_corners.png
+
+Output noise density at lp at the trimmed code (34.2, 32.7 and 36.3 uVrms from
+100 Hz to 8 kHz at tt, slow and fast):
 
 .. image:: noise_density.png
 
-THD for 400 mVpp out against the tone frequency. It meets -54 dB up to 1 kHz at
-every corner and up to 2 kHz at tt and fast (-54.0 and -54.6 dB), and reaches
--50.4 dB at 2 kHz and -38.0 dB at 4 kHz at slow:
+THD for 400 mVpp at lp against the tone frequency, with bp's THD at f0 as one
+marker a corner. lp meets -54 dB up to 1 kHz at every corner and up to 2 kHz at
+tt and fast (-54.1 and -54.7 dB), and falls to -30.5 to -31.5 dB at 8 kHz. bp
+at f0 gives -28.4 to -31.9 dB, about what lp gives at the same frequency:
 
 .. image:: thd_frequency.png
 
 Fitted f0 against the trim code at 27 C. The codes that land within 7840 to
-8160 Hz are 24 to 28 at tt, 1 to 3 at slow and 59 to 63 at fast:
+8160 Hz are 23 to 27 at tt, 0 to 3 at slow and 58 to 63 at fast:
 
 .. image:: f0_code.png
 
@@ -397,35 +531,35 @@ temperature (sign-off run):
    * - beta, its pole
      - 1.0016, 5.5 MHz
      - 1.0024, 3.8 MHz
-     - 1.0011, 8.4 MHz
+     - 1.0010, 8.5 MHz
    * - alpha, its pole
-     - 1.0074, 423 kHz
-     - 0.9943, 365 kHz
-     - 1.0171, 455 kHz
+     - 1.0076, 420 kHz
+     - 0.9944, 363 kHz
+     - 1.0173, 451 kHz
    * - rx, lx
      - 3.99 kohm, 0.697 H
      - 7.14 kohm, 1.465 H
      - 2.91 kohm, 0.399 H
    * - gx, Cx
-     - 40.2 nS, 0.278 pF
-     - 33.1 nS, 0.269 pF
-     - 45.4 nS, 0.289 pF
+     - 39.9 nS, 0.277 pF
+     - 33.0 nS, 0.269 pF
+     - 45.0 nS, 0.290 pF
    * - rzo, Cz
-     - 33.3 Mohm, 0.054 pF
-     - 39.2 Mohm, 0.054 pF
-     - 30.5 Mohm, 0.054 pF
+     - 33.6 Mohm, 0.054 pF
+     - 39.3 Mohm, 0.054 pF
+     - 30.8 Mohm, 0.054 pF
    * - EA input noise, white and corner
-     - 64.2 nV/rtHz, 9.7 kHz
-     - 81.4 nV/rtHz, 6.3 kHz
-     - 55.6 nV/rtHz, 14.4 kHz
+     - 64.0 nV/rtHz, 9.6 kHz
+     - 81.2 nV/rtHz, 6.3 kHz
+     - 55.4 nV/rtHz, 14.3 kHz
    * - Z current noise, white and corner
-     - 0.70 pA/rtHz, 152 Hz
+     - 0.70 pA/rtHz, 151 Hz
      - 0.57 pA/rtHz, 131 Hz
-     - 0.85 pA/rtHz, 165 Hz
+     - 0.84 pA/rtHz, 163 Hz
    * - vcm noise, white and corner
-     - 218 nV/rtHz, 2.2 kHz
-     - 198 nV/rtHz, 1.7 kHz
-     - 218 nV/rtHz, 2.5 kHz
+     - 67.3 nV/rtHz, 533 Hz
+     - 70.1 nV/rtHz, 486 Hz
+     - 60.8 nV/rtHz, 1.13 kHz
    * - Rx1, Rz
      - 702 kohm, 1.405 Mohm
      - 783 kohm, 1.566 Mohm
@@ -446,37 +580,84 @@ at each corner's own supply and temperature (sign-off run):
      - f0 model / transistors (Hz)
      - Q model / transistors
      - Gain at 1 kHz model / transistors (dB)
+     - bp at f0 model / transistors (dB)
      - Noise model / transistors (uVrms)
      - Worst f0 error over codes 0, 27, 63 and the code
    * - tt
-     - 26
-     - 7995 / 8009
-     - 0.7319 / 0.7337
+     - 25
+     - 7994 / 8002
+     - 0.7319 / 0.7334
      - 0.022 / 0.015
-     - 44.3 / 44.5
-     - 0.175 %
+     - 0.855 / 0.876
+     - 34.05 / 34.22
+     - 0.106 %
    * - slow
-     - 2
-     - 8076 / 8094
-     - 0.7504 / 0.7540
-     - 0.034 / 0.021
-     - 40.2 / 40.5
-     - 0.229 %
+     - 1
+     - 8091 / 8103
+     - 0.7501 / 0.7533
+     - 0.034 / 0.020
+     - 0.800 / 0.821
+     - 32.39 / 32.68
+     - 0.177 %
    * - fast
-     - 61
-     - 7815 / 7823
-     - 0.7282 / 0.7295
-     - 0.015 / 0.011
-     - 46.5 / 46.7
-     - 0.157 %
+     - 60
+     - 7806 / 7809
+     - 0.7283 / 0.7295
+     - 0.015 / 0.010
+     - 0.950 / 0.975
+     - 36.10 / 36.25
+     - 0.066 %
 
-The model's dynamic range is 70.1, 70.9 and 69.7 dB at tt, slow and fast,
-short of the 72 dB stretch row, which needs 35.5 uVrms. At tt the model splits
-its 44.3 uVrms as follows: the Z current noise 29.0 uV, the vcm noise 28.7 uV
-(through vin, which the bench refers to vcm, and through Rz), the core's
-input-referred noise 14.1 uV, Rx1 9.0 uV, Rz 4.4 uV and the 10 kohm source 1.1
-uV (model bench, tt). In the passband lp follows vin and so vcm, so an output
-read against vcm would see less of the vcm share. That case was not simulated.
+The model's noise is 0.51, 0.88 and 0.43 % under the transistors' at tt, slow
+and fast, so at tt and slow it misses the 0.5 % that the dynamic range asks of
+it (own item model_noise_agreement). Its dynamic range is 72.37, 72.80 and
+71.86 dB at tt, slow and fast, against the 72 dB stretch row, which needs 35.5
+uVrms. The noise shares at lp, each integrated from 100 Hz to 8 kHz (model
+bench, sign-off run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share (uVrms)
+     - tt
+     - slow
+     - fast
+   * - Z current
+     - 28.56
+     - 25.85
+     - 30.79
+   * - Core, input-referred (EA, X stage and bias)
+     - 14.02
+     - 15.07
+     - 14.38
+   * - Rx1
+     - 8.98
+     - 9.15
+     - 8.95
+   * - vcm
+     - 6.76
+     - 7.02
+     - 6.82
+   * - Rz
+     - 4.38
+     - 4.41
+     - 4.47
+   * - 10 kohm source
+     - 1.08
+     - 1.05
+     - 1.15
+   * - In all (model / transistors)
+     - 34.05 / 34.22
+     - 32.39 / 32.68
+     - 36.10 / 36.25
+
+Before the vcm reference was filtered and its buffer made quieter, vcm gave
+28.7 of 44.3 uVrms at tt and the dynamic range was 69.7 to 70.9 dB. The Z
+current is now the largest share, and it falls only with less current noise in
+the eight Z devices, which share the X pair's gates and so trade against the
+loop's speed. The noise bench on the transistors itemises only the resistors
+(ngspice gives no per-device noise for the kit's transistors): Rx1 9.0 uV, Rz
+4.3 uV and the source 1.1 uV at tt, which agree with the model's shares.
 
 Trim records
 ------------
@@ -495,22 +676,33 @@ Limitations
 - trim_step is unmet and out of reach: a linear six-bit bank that spans the
   kit's R C spread of 1.70 takes its largest step, 1.2 %, between codes 0 and
   1. Three banks are recorded in ``doc/attempts/``.
-- Under mismatch the gain at 1 kHz spreads by -0.43 to +0.80 dB and THD at 1
-  kHz reaches -34 dB (own rows gain_1k_mismatch and thd_mismatch, open). Beta
-  is the gm ratio of the EA's two input inverters, and mismatch turns the
-  common-mode swing into a moving offset.
-- THD at 400 mVpp meets -54 dB only up to 1 to 2 kHz, and is -38 to -41 dB at
-  4 kHz (stretch row thd_4k).
-- The X loop at slow reaches 48.7 to 50.7 dB at 1 kHz and a crossover of 71 to
-  94 kHz, short of the architecture's 55 dB and 0.5 MHz (own item
+- Under mismatch the gain at 1 kHz spreads by -0.53 to +0.33 dB and THD at 1
+  kHz reaches -41.7 dB over the sign-off run's samples (own rows
+  gain_1k_mismatch and thd_mismatch, out of reach after three recorded
+  attempts). Beta is the gm ratio of the EA's two input inverters, and mismatch
+  turns the common-mode swing into a moving offset. See `THD over 32 samples`_.
+- The conveyor's current gain -Iz/Ix is 1.025 to 1.053 (own row current_gain,
+  out of reach after three recorded attempts), so bp sits 0.8 to 1.0 dB high
+  at f0, and at two crossings of the corners' ranges 1.0 to 1.3 dB (own item
+  crossings_bp_gain).
+- THD at 400 mVpp meets -54 dB only up to 1 to 2 kHz at lp, is -38 to -41 dB
+  at 4 kHz (stretch row thd_4k), and at bp at f0 is -28 to -32 dB (stretch row
+  bp_thd).
+- The X loop at slow reaches 47.6 to 51.1 dB at 1 kHz and a crossover of 62 to
+  89 kHz, short of the architecture's 55 dB and 0.5 MHz (own item
   x_loop_targets).
 - At ss with res and cap low, 1.2 V and 0 C (a crossing outside the three
-  corners), the trim with no load runs out of codes and gives 8212 to 8248 Hz
-  (own item crossings_bank_end).
-- The supply current is 43.2 uA at fast, over the 40 uA that the specification
-  sets at tt.
-- Supply rejection at slow is about 13 dB at 217 Hz and 1 kHz.
-- The dynamic range on the model is 69.7 to 70.9 dB against the 72 dB stretch
-  row.
+  corners), the trim with no load on lp runs out of codes and gives up to 8177
+  Hz (own item crossings_bank_end).
+- The supply current is about 44 uA at fast, over the 40 uA that the
+  specification sets at tt.
+- The dynamic range on the model is 71.86 dB at fast against the 72 dB stretch
+  row, and the model's noise is up to 0.88 % under the transistors'.
+- The vcm reference's filter node sits behind 5 Gohm or more. The n-well's
+  leakage there is not in the models and could move vcm by about 1 mV, by
+  estimate.
+- bp's response is not drawn as a curve yet, and the trim records and the
+  plots of ``make curves`` not named in a run above come from the runs that
+  their captions name.
 - The model treats its noise sources as uncorrelated, and reads the core with Y
   and Z at the vcm level, so it holds for small signals only.

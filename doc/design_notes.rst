@@ -79,6 +79,16 @@ Trim with the load in place
    The bank covers loads of 0 to 1 pF: the own row ``f0_trimmed_unloaded``
    trims and measures with no load at every corner.
 
+Band-pass load and the bank's window
+   bp carries one stated load, the next stage's gate of 0.2 pF, in every bench
+   and in the trim. It adds to the capacitance on Z and moves every trimmed
+   code down by about one. At the nominal sample the trim picks code 2 at slow
+   and 60 at fast with 1 pF on lp, and 4 and 63 with no load on lp (``trim``,
+   slow and fast, extracted core, with bp loaded, before the enable and the
+   vcm filter went in). The bank's fixed part was not re-centred: removing one fixed unit
+   would move every code up by one, and the unloaded trim at fast already uses
+   code 63, while the loaded trim at slow keeps two codes in hand.
+
 Conveyor core layout
 --------------------
 
@@ -834,6 +844,206 @@ spread is 1.75 at code 27, against a fitted bank span of 1.748 to 1.756
 range at that end. The case is listed as open: a wider bank needs a larger
 unit against the fixed part, which makes the largest step, already out of
 reach at 1.2 %, larger still.
+
+With bp and ena in place, ``make crossings`` ran again on commit f514a46 with
+``wake`` added, nominal sample, extracted core. Every bench ran at every
+crossing. Power-up with ena low and then ena high starts the macro at all four:
+``wake`` gives 51.1, 19.6, 33.6 and 30.6 us at ss at 1.4 V, ff at 1.2 V, ss
+with low passives and ff with high passives, and the bias current was under
+0.01 nA with ena low at each. startup (25.3 us at worst), the three loops
+(67.2, 73.9 and 75.8 degrees at worst), f0 held over temperature and Q all
+hold. bp's load lowered the unloaded trim at ss with low passives to 8142.9
+and 8176.9 Hz at 1.2 and 1.4 V, still over 8160 Hz at 1.4 V. The own row
+``bp_gain_f0`` leaves +/- 1 dB at two crossings, 1.310 dB at ff with high
+passives (code 0) and 1.005 dB at ss at 1.4 V, because the current gain's
+error rides on bp's gain. Both cases are listed as open.
+
+Band-pass output, enable and dynamic range
+------------------------------------------
+
+The second release brings Z out as the pin bp, adds the enable pin ena and
+cuts the noise of the vcm reference. Figures below name the bench, corner and
+sample that made them; every one is on the extracted core with the bias cells,
+banks and resistors as schematics.
+
+Current gain
+~~~~~~~~~~~~
+
+bp's gain at f0 is beta (1 - 2e) / (1 + e) with a current gain alpha (1 + gx
+Rx1) = 1 - e, so the own row ``current_gain`` holds -Iz/Ix at 1 kHz, read by
+``benches/current_gain.sp`` (block C of the ``core`` bench alone, which runs
+in seconds where the whole core bench takes about 17 minutes). The present
+core reads 1.0416, 1.0249 and 1.0527 at tt, slow and fast against 0.99 to
+1.01. Of the 4 % at tt, 2.8 % is the X pair's own output conductance gx (40
+nS at tt, two thirds of it from the low-Vt NMOS), which the Z copies do not
+see, and 1.1 % is the Z mirror's ratio, because the NMOS copy MNCZ has its
+drain on the PMOS mirror's diode and so follows vdd (0.53 to 0.95 V against x
+near 0.5 V). Three attempts are recorded, each in its own file named in the
+row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - -Iz/Ix, tt / slow / fast
+     - Why it was not kept
+   * - 1 (``doc/attempts/current_gain_1.txt``)
+     - long standard-Vt NMOS units (2.5/20) on the X pair and Z mirror,
+       PMOS units 5/10, X pair at 0.12 uA, drawn
+     - 1.0115 / 1.0047 / 1.0164 (extracted)
+     - Q 0.7951 at slow with no mismatch, and the slow trim runs out at code 0
+   * - 2 (``doc/attempts/current_gain_2.txt``)
+     - the NMOS units of attempt 1 at the present current, drawn
+     - 1.0144 / 1.0071 / 1.0189 (extracted)
+     - bp_noise 126.5 uV at fast
+   * - 3 (``doc/attempts/current_gain_3.txt``)
+     - Z mirror PMOS on vinv, so that MNCZ's drain sits within 30 mV of x,
+       with the NMOS units of attempt 1, schematic copies only
+     - 1.0066 / 1.0039 / 1.0066 (schematic)
+     - about 1.011 once extraction adds its 0.45 %, and the NMOS units cost
+       bp_noise as in attempt 2
+
+The core stays as it was, and ``current_gain`` and ``bp_gain_f0_mismatch``
+stay listed. bp's gain at f0 on the nominal sample is within its own +/- 1 dB
+row, about 0.9 dB high.
+
+THD at bp
+   bp's THD at f0 for 400 mVpp is about -31 dB at tt (``thd_bp``, nominal),
+   against the stretch limit of -54 dB. vin is clean (-105 dB) and the
+   second harmonic comes from X, where x - vin carries 4.5 mV of it at 200
+   mV peak and grows with the square of the amplitude. lp reads the same at 8
+   kHz (-31.5 dB, ``thd8k``). It is the X follower's even-order error where
+   the X loop has little gain left, as in ``thd_4k``, and it is not fixed.
+
+Enable
+~~~~~~
+
+ena is active high. A small inverter inside bias_gen and inv_bias derives
+the complementary level. Low, nbias is held at vss and the beta multiplier's
+PMOS gate at vdd. The pass device's gate and the vcm buffer's drive are held
+at vdd, and vinv and vcm at vss. The start-up capacitor is emptied by
+``M_rearm`` while ena is low, and ``M_kick_gate`` in series with the kick
+device blocks it until ena rises, so that a rising ena starts the bias as
+power-up does. The trim pins keep their code throughout.
+
+The ``wake`` bench powers up with ena low, then raises, lowers and raises ena
+again, and prints the worse of the two rises. It prints nothing unless the bias
+current and vcm were under 1 % of their running values while ena was low,
+because a bias that never stopped also settles at once. The planted fault
+``kick_switch_on_disable`` takes the kick switch's gate from the complementary
+level instead of ena: the kick then leaks into nbias while the macro is off,
+the bias keeps 381 nA at tt, and ``wake`` prints nothing at any corner (patched
+copy, ``wake`` at tt, slow and fast).
+
+Pass device leakage
+   The lvt pass device (W = 10, L = 0.5 um) leaked 60 nA at fast with its gate
+   at vdd. It is W = 40, L = 2 um.
+
+Enable and bit inverters at minimum length
+   The enable inverters and the bank's bit inverters at L = 0.15 um leak about
+   7 nA each at fast, so ``idd_off`` read 110 nA at fast with every trim bit
+   high. Both are L = 0.5 um, which gave 24.2 nA at fast at code 63
+   (``idd_off``). The bench runs at code 63, where the bank's inverters leak
+   most.
+
+Ringing current read as a late wake
+   Trapezoidal integration made the sensed bias current ring by 5 % from step
+   to step, which read as a wake of 299 us. The deck uses gear integration.
+
+vcm reference filter
+~~~~~~~~~~~~~~~~~~~~
+
+Before the filter, vcm carried 28.8 uV of lp's noise at tt (``vcmnoise``):
+15.4 uV from the replica reference, 11.0 uV from bias_gen through the feed
+mirror and 21.6 uV from the buffer. A filter ahead of the buffer removes the
+first two. It is a 20 pF MIM capacitor behind a W = 0.42, L = 20 um PMOS in
+weak inversion (5 Gohm or more). A switch shorts it from power-up or ena until
+a timer releases it 1 to 2 ms after the bias starts, so the filter outlasts a
+1 ms supply ramp. The release moves vcm by 0.2 to 0.35 mV, and the ``wake``
+bench sees it inside its window. With the filter in place the buffer's own
+noise was what remained, so the buffer was made quieter in the second and
+third attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - vcm white / at 100 Hz / integrated, tt
+     - lp noise, tt
+     - startup / wake, tt
+     - vcm_pm, tt
+     - Supply, tt
+   * - 1
+     - filter only
+     - 207 nV / 706 nV / 21.6 uV
+     - 39.91 uV
+     - 8.1 / 48.9 us
+     - 66.9 degrees
+     - 31.31 uA
+   * - 2
+     - filter, and a buffer with a 4 IB tail, a 32/2 pair, 16/4 loads and
+       17 pF of Miller capacitance behind 100 kohm
+     - 71.3 nV / 173 nV / 6.81 uV
+     - 34.22 uV
+     - 15.8 / 31.0 us
+     - 55.9 degrees (53.9 at slow)
+     - 32.04 uA
+   * - 3, kept
+     - as 2, with the zero resistor near 190 kohm, which puts its zero on
+       the output pole with 100 pF and 1 uA on the pin
+     - 71.2 nV / 173 nV / 6.80 uV
+     - 34.22 uV
+     - 15.2 / 32.7 us
+     - 77.8 degrees
+     - 32.04 uA
+
+Each row is from ``vcmnoise``, ``noise``, ``startup``, ``wake``, ``vcmloop``
+and ``supply`` at tt on the nominal sample. At slow and fast the kept circuit
+gives 7.01 and 6.99 uV of vcm noise. vcm sits within 0.25 mV of its level
+before the change (0.5134 V against 0.5127 V at tt). The stretch row
+``dynamic_range`` is taken on the model, and the sign-off run gives its
+figure at each corner.
+
+Failures met on the way:
+
+Reference pulled off by gmin
+   ngspice's gmin across the junctions on the 5 Gohm filter node pulled the
+   reference to 0.29 V in the operating point. The pseudo-resistor and its
+   bypass are PMOS with their body on that node.
+
+Buffer offset from unequal drain voltages
+   Load devices at W/L of 0.2 gave vcm an offset of 3.2 mV. Their current
+   density now matches the output device's (0.125 uA per square).
+
+vcm margin at slow with current pushed in
+   With 1 uA pushed into vcm at slow the margin fell to 53.9 degrees. The
+   zero resistor went from 100 to about 190 kohm.
+
+Not simulated: the n-well's leakage on the filter node, which the models leave
+out. By estimate it could move the reference by about 1 mV at tt. vcm no
+longer follows vdd below about 1 Hz, so the supply rejection at lp and vcm
+rose (``psrr`` at tt, 217 Hz: vcm 52.8 dB and lp 49.7 dB, against 28.2 dB
+each before).
+
+Records and benches
+~~~~~~~~~~~~~~~~~~~
+
+THD record lost samples to a changing tree
+   The first ``make thd-records`` run lost 16 samples at slow with "Too many
+   parameters for subcircuit bias_gen", because spice/biquad_lp.spice gained
+   the ena pin on the bias cells while it ran. Command benches read that file
+   and the fixture from the tree, but the cells copied at the start. The
+   summary script refused the short run, and the record was taken again on a
+   tree that did not change.
+
+Noise shares on the transistors
+   With ``option noisedetail`` ngspice itemises the integrated noise of every
+   resistor but none of the BSIM4 transistors. The ``noise`` bench therefore
+   prints the resistors' shares by block and gives the rest by difference
+   (32.7 of 34.2 uV at tt). The model bench splits the rest between the
+   error amplifier, the Z current and vcm.
 
 Known limitations
 -----------------

@@ -1,14 +1,16 @@
 Design review
 =============
 
-The plan, "surdo-biquad architecture", was reviewed three times: before the
-first circuit, during it, and on its conveyor once it had been measured. Each
+The plan, "surdo-biquad architecture", was reviewed four times: before the
+first circuit, during it, on its conveyor once it had been measured, and for
+the band-pass output, the enable and the drawn macro. Each
 pass worked concrete cases through it by reading and arithmetic, and each
 finding below was then taken to the shortest simulation that shows it. The
 severity says what the case would have broken. The result column gives the
-figure of the run named there. "Sign-off run" is ``signoff run`` of
-``signoff/biquad.toml`` and ``signoff/ccii_core.toml`` on the commit that holds
-this table, and ``core`` is ``signoff sim signoff/biquad.toml core --corner
+figure of the run named there. In the first three tables "sign-off run" is
+``signoff run`` of ``signoff/biquad.toml`` and ``signoff/ccii_core.toml`` on
+commit 0d15b91, the first release, before bp, ena and the vcm filter went in;
+the last table names its own run. ``core`` is ``signoff sim signoff/biquad.toml core --corner
 tt,slow,fast``, at the nominal sample unless the entry says otherwise.
 "Extracted core" means that the conveyor core was simulated from the
 capacitance-only extraction of its drawn layout, and the bias cells, banks and
@@ -306,3 +308,67 @@ datasheet. "Sign-off run" is as above.
      - none
      - Stated as not applicable in the README and the datasheet.
      - None to run.
+
+Band-pass output, enable and the drawn macro
+--------------------------------------------
+
+The plan for the band-pass output, the enable pin and the drawn macro was
+reviewed once more, from the specification and the plan alone, and each
+finding was worked through the node equations again before the plan changed.
+"Sign-off run" is ``.ci/run`` on a clean clone of commit f514a46, whose
+circuits and benches are those of this table. R29 belongs to the drawn macro,
+which is not built yet and stays listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its present result
+   * - R25
+     - A noise current at Z reaches bp through the whole of Rz below f0, so
+       bp cannot meet lp's 60 uV (about 96 uV from the Z current alone).
+     - own bp noise row
+     - bp has its own row of 125 uVrms.
+     - Row ``bp_noise``: 92.9, 102.4 and 109.3 uVrms at slow, tt and fast
+       (sign-off run, extracted core). Met.
+   * - R26
+     - The current gain alpha (1 + gx Rx1) weighs three times on bp's gain at
+       f0 as on Q; -Iz/Ix of 1.04 puts bp about 0.9 dB high.
+     - own bp gain row
+     - alpha (1 + gx Rx1) held within 1 % at every corner, and bp's gain at f0
+       held at every corner with its spread over 8 samples.
+     - Row ``current_gain``: 1.0249 to 1.0527, unmet after three recorded
+       attempts (``doc/attempts/current_gain_*.txt``) and listed. Rows
+       ``bp_gain_f0``: 0.82 to 0.98 dB, and ``bp_gain_f0_mismatch``: 0.26 to
+       0.94 dB over 8 samples, both met (sign-off run, extracted core).
+   * - R27
+     - A vcm reference filtered under 100 Hz has a time constant of 1.6 ms
+       or more, so it cannot settle in 200 us by itself.
+     - startup, wake
+     - The filter's resistor is shorted by a switch from power-up or ena
+       until a timer releases it 1 to 2 ms after the bias starts.
+     - Rows ``startup``: 30.5 us at worst, and ``wake``: 18.3 to 53.1 us,
+       both with the filter in place (sign-off run). Met.
+   * - R28
+     - A bp load that may range from 0 to 0.2 pF moves f0 by another 1.25 %,
+       which the bank's window cannot hold at the crossings.
+     - f0 after trim
+     - bp drives one stated gate of 0.2 pF, in place in every bench and the
+       trim. The bank's fixed part was not moved, because the codes it gives
+       keep both ends of the window (design notes, "Band-pass load and the
+       bank's window").
+     - Rows ``f0_trimmed``: 7945.7 to 8040.7 Hz and ``f0_trimmed_unloaded``:
+       7955.8 to 8013.8 Hz, with bp loaded (sign-off run). Met. ``make
+       crossings`` gives the crossings.
+   * - R29
+     - LVS of a drawn macro against a netlist that holds estimated wire
+       capacitors counts each one as an unmatched device.
+     - LVS of the drawn macro
+     - The estimates move to an include that only the decks of
+       ``signoff/biquad.toml`` read.
+     - Not built: the macro is not drawn yet (``signoff/pending``,
+       ``macro_layout``).

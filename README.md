@@ -7,7 +7,8 @@ in the single-CCII- biquad of "Inverter-Based Low-Voltage CCII- Design and Its
 Filter Application" (Section 3). The conveyor's error amplifier is made of
 inverters, so the filter runs from a zinc-air cell rail of 1.2 to 1.4 V over
 0 to 70 C. f0 is trimmed once in production through a six-bit capacitor bank
-on static pins.
+on static pins. The conveyor's Z node comes out as a band-pass output, bp, and
+an enable pin, ena, powers the macro down.
 
 ```
 vin ---> Y [ccii_ea] ===> [ccii_xstage] ---> X --Rx1-- lp --+-- C1 [trim_bank] -- vss
@@ -15,6 +16,7 @@ vin ---> Y [ccii_ea] ===> [ccii_xstage] ---> X --Rx1-- lp --+-- C1 [trim_bank] -
          +--------------------+ X                                                |
                     [ccii_zmirror] <-- gp, gn ---> Z ---------Rz------- vcm      |
 [bias_gen] --nbias--> xstage, zmirror, inv_bias    [inv_bias] --vinv--> ccii_ea, --vcm--> Rz, banks, pin
+          ^ ena                                           ^ ena                                   Z = bp
 ```
 
 With an ideal conveyor the response is
@@ -47,13 +49,23 @@ therefore do not apply, and the project has none.
 | vdd, vss | supply | 1.2 to 1.4 V |
 | vin | input | high impedance, DC at vcm within 50 mV |
 | lp | output | low-pass output, high impedance, for 0 to 1 pF; trim with the final load in place, and change it by no more than 0.1 pF afterwards |
+| bp | output | band-pass output (Z), inverting, about 0 dB at f0, unbuffered, for one gate of about 0.2 pF, which must be in place during the trim |
 | vcm | output | analog ground (about 0.5 V) for the upstream stage's reference, for 0 to 100 pF and up to 1 uA DC |
+| ena | input | static CMOS level, active high |
 | trim0 to trim5 | input | static CMOS levels, trim5 the MSB; a high bit adds capacitance, so code 0 gives the highest f0 |
+
+With ena high the macro filters. With ena low bias_gen and inv_bias stop,
+nbias, vinv and vcm are held at vss, the conveyor carries nothing and the
+macro draws leakage only (24 nA at most, at fast with every trim bit high).
+When ena rises the bias starts as at power-up and settles within 53 us. The
+trim pins keep their code in both modes, so no new trim is needed after a
+wake.
 
 ## Results
 
 Every figure below is from `signoff run signoff/biquad.toml` and `signoff run
-signoff/ccii_core.toml` on this commit (`spec/table.md` and `spec/values.csv`
+signoff/ccii_core.toml` as `.ci/run` ran them on a clean clone of commit
+f514a46, whose circuits and benches are those of this commit (`spec/table.md` and `spec/values.csv`
 in `build/signoff/biquad/` and `build/signoff/ccii_core/`), over the corners tt
 (1.3 V, 27 C), slow (ss, res and cap high, 1.2 V, 0 C) and fast (ff, res and
 cap low, 1.4 V, 70 C), unless the row names another run. "Extracted" means that
@@ -64,40 +76,48 @@ way. Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Measured | Status |
 |---|---|---|---|
-| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7943 to 8050 Hz | met, extracted |
-| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7760 to 8155 Hz | met, extracted |
-| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.711 to 0.779 | met, extracted |
-| Gain at 1 kHz, every corner | -0.3 to 0.3 dB | 0.011 to 0.021 dB | met, extracted |
-| Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.43 to +0.80 dB | open, extracted |
-| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -67.8 to -59.4 dB | met, extracted |
-| THD at 1 kHz, every corner and 4 samples (own row) | -54 dB at most | -56.4 to -34.0 dB | open, extracted |
-| THD, 400 mVpp out at 4 kHz (own stretch row) | -54 dB at most | -40.7 to -38.0 dB | unmet, stretch, extracted |
-| Output noise, 100 Hz to 8 kHz | 60 uVrms at most | 40.5 to 46.7 uVrms | met, extracted |
-| X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 57.7 to 84.3 degrees | met, extracted |
-| X-loop phase margin of the drawn core alone (pm_core), 4 samples | 50 degrees at least | 57.7 to 84.3 degrees | met, extracted; DRC clean in KLayout and Magic, LVS match |
-| Supply current at tt, idle | 40 uA at most | 31.5 uA | met, extracted |
-| Supply current at slow and fast, idle (no row) | | 22.2 and 43.2 uA | `supply` bench in `make curves`, extracted |
-| Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.748 to 1.756 | met, schematic banks |
-| Largest trim step, codes 0 to 1 | 1 % at most | 1.193 to 1.208 % | unmet, out of reach after three recorded banks |
-| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 24.9 dB | met, extracted |
-| Rejection, untrimmed, every corner | 16 dB at least | 20.4 to 29.3 dB | met, extracted |
-| Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 17.1 us | met, extracted |
-| Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.488 to 0.518 V | met, extracted |
-| vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 65.6 and 77.7 degrees at worst | met, extracted |
-| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7949 to 8084 Hz | met, extracted |
-| Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.157 to 0.229 % | met, model and extracted |
-| Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 8008.7 to 8032.8 Hz | met, model and extracted |
-| Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 69.7 to 70.9 dB | unmet, stretch, model |
+| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7945.7 to 8040.7 Hz | met, extracted |
+| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7758.3 to 8151.6 Hz | met, extracted |
+| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.715 to 0.766 | met, extracted |
+| Gain at 1 kHz, every corner | -0.3 to 0.3 dB | 0.010 to 0.020 dB | met, extracted |
+| Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.53 to +0.33 dB | open, out of reach after three recorded attempts, extracted |
+| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -68.1 to -59.4 dB | met, extracted |
+| THD at 1 kHz, every corner and 4 samples (own row) | -54 dB at most | -53.0 to -41.7 dB | open, out of reach after three recorded attempts, extracted |
+| THD, 400 mVpp out at 4 kHz (own stretch row) | -54 dB at most | -40.8 to -38.1 dB | unmet, stretch, extracted |
+| Output noise at lp, 100 Hz to 8 kHz | 60 uVrms at most | 32.7 to 36.3 uVrms | met, extracted |
+| X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 59.3 to 84.8 degrees | met, extracted |
+| X-loop phase margin of the drawn core alone (pm_core), 4 samples | 50 degrees at least | 59.3 to 84.8 degrees | met, extracted; DRC clean in KLayout and Magic, LVS match |
+| Supply current at tt, idle, ena high | 40 uA at most | 32.0 uA | met, extracted |
+| Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.741 to 1.746 | met, schematic banks |
+| Largest trim step, codes 0 to 1 | 1 % at most | 1.183 to 1.192 % | unmet, out of reach after three recorded banks |
+| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 25.1 dB | met, extracted |
+| Rejection, untrimmed, every corner | 16 dB at least | 20.7 to 29.4 dB | met, extracted |
+| Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 30.5 us | met, extracted |
+| Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.489 to 0.519 V | met, extracted |
+| vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 74.9 and 77.2 degrees at worst | met, extracted |
+| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7955.8 to 8013.8 Hz | met, extracted |
+| bp gain at f0, every corner (own row) | -1 to +1 dB | 0.82 to 0.98 dB | met, extracted |
+| bp gain at f0, every corner and 8 samples (own row) | -1 to +1 dB | 0.26 to 0.94 dB | met, extracted |
+| bp noise, 100 Hz to 8 kHz (own row) | 125 uVrms at most | 92.9 to 109.3 uVrms | met, extracted |
+| bp THD, 400 mVpp at f0 (own stretch row) | -54 dB at most | -31.9 to -28.4 dB | unmet, stretch, extracted |
+| Current gain -Iz/Ix at 1 kHz (own row) | 0.99 to 1.01 | 1.025 to 1.053 | open, out of reach after three recorded attempts, extracted |
+| Supply current with ena low, code 63 (own row) | 100 nA at most | 0.13 to 24.2 nA | met, extracted |
+| Wake from ena rising (own row) | 200 us at most | 18.3 to 53.1 us | met, extracted |
+| Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.066 to 0.177 % | met, model and extracted |
+| Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 8002.2 to 8024.6 Hz | met, model and extracted |
+| Model against transistors on bp gain at f0 (own row) | 0.3 dB at most | 0.021 to 0.025 dB | met, model and extracted |
+| Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 71.86 to 72.80 dB | unmet at fast (71.86 dB), met at tt and slow, stretch, model |
 
-The X loop at slow, the worst of Y at vcm and vcm +/- 0.25 V, reaches 48.7 to
-50.7 dB at 1 kHz, 25.1 to 27.5 dB at 4 kHz and a crossover of 71 to 94 kHz over
+The X loop at slow, the worst of Y at vcm and vcm +/- 0.25 V, reaches 47.6 to
+51.1 dB at 1 kHz, 24.2 to 27.6 dB at 4 kHz and a crossover of 62 to 89 kHz over
 four samples (extracted, `xloop` in the sign-off run), short of the
 architecture's 55 dB, 40 dB and 0.5 MHz; `doc/design_notes.rst` gives the
 reasons and the three attempts.
 
-At tt the untrimmed filter sits at 7936 Hz at the nominal code 27. The trim
-picks code 26, which gives 8009 Hz with Q 0.734 and 0.015 dB at 1 kHz
-(`trim` bench at tt in the same run). The plot below is from `make response`.
+At tt the untrimmed filter sits at 7858 Hz at the nominal code 27. The trim
+picks code 25, which gives 8002 Hz with Q 0.733, 0.015 dB at 1 kHz and 0.88
+dB at bp at f0 (`trim` bench at tt in the same run). The plot below is from
+`make response` in the same CI run.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
@@ -134,8 +154,9 @@ other end), outside CI; `doc/design_notes.rst` records its results.
 
 `make curves` runs the benches behind the datasheet's curves at tt, slow and
 fast on the nominal sample, outside CI: the supply current and rejection
-(`psrr`), the trimmed response, the output noise density, THD from 250 Hz to
-4 kHz and f0 at every trim code (`benches/curves.toml`). It prints their figures
+(`psrr`, from vdd to lp, to vcm and to lp - vcm), the trimmed response, the
+output noise density, THD at lp from 250 Hz to 8 kHz, THD at bp at f0 and f0
+at every trim code (`benches/curves.toml`). It prints their figures
 to `build/curves/figures.md` and redraws the plots in the table below. The last
 one reads the mismatch samples of a sign-off run,
 `build/signoff/biquad/spec/values.csv` unless `SIGNOFF_VALUES` names another,
@@ -145,7 +166,7 @@ and fails when that file lacks a row.
 |---|---|
 | `doc/response_corners.png` | trimmed response, with the code, f0 and Q at each corner |
 | `doc/noise_density.png` | output noise density at the trimmed code, 100 Hz to 8 kHz |
-| `doc/thd_frequency.png` | THD for 400 mVpp out against the tone frequency |
+| `doc/thd_frequency.png` | THD for 400 mVpp at lp against the tone frequency, and at bp at f0 |
 | `doc/f0_code.png` | fitted f0 against the trim code at 27 C, with the 7840 to 8160 Hz band |
 | `doc/mismatch_spread.png` | gain at 1 kHz and THD of each mismatch sample against their limits |
 
@@ -153,6 +174,10 @@ and fails when that file lacks a row.
 each corner, with each sample's model built from its own block runs, and the
 model against the transistors on the eight samples that the sign-off run draws,
 outside CI. It writes `doc/trim_records.rst` and `doc/trim_records.png`.
+
+`make thd-records` runs THD at 1 kHz over 32 mismatch samples at tt and at
+slow, outside CI, and writes the median, the worst sample and the share at or
+under -54 dB to `build/thd_records/summary.md`; the datasheet gives the figures.
 
 ## Files
 
@@ -164,7 +189,7 @@ outside CI. It writes `doc/trim_records.rst` and `doc/trim_records.png`.
 | `benches/` | ngspice decks, the Python benches that trim first, the model bench, and the ngspice session and bench fixture they share |
 | `model/` | the error-and-noise model (conveyor, bank and filter), its parameters from block runs, the response fit, the trim procedure, and the tone and THD measurement |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the open items |
-| `doc/` | datasheet, trim records, design review, design notes, the trim-step attempt records, and plots with their scripts |
+| `doc/` | datasheet, trim records, design review, design notes, the attempt records of the rows that stay out of reach (`doc/attempts/`), and plots with their scripts |
 | `tests/` | unit tests, and the planted faults in `tests/faults/` |
 
 ## Trim
@@ -177,14 +202,14 @@ neighbour on the far side of the target, and keeps the closer. The procedure is
 and mismatch sample.
 
 The trim bench prints f0 at the nominal code before the trim and at the chosen
-code after it, both at 27 C and 1.3 V. Over eight mismatch samples in the
-sign-off run (extracted core):
+code after it, both at 27 C and 1.3 V, with 1 pF on lp and 0.2 pF on bp.
+Over eight mismatch samples in the sign-off run (extracted core):
 
 | Corner | Before trim, code 27 | After trim |
 |---|---|---|
-| tt | 7907 to 7973 Hz (23.7 Hz sigma) | 7973 to 8036 Hz (22.8 Hz sigma) |
-| slow | 6196 to 6246 Hz (18.9 Hz sigma) | 7960 to 8043 Hz (27.9 Hz sigma) |
-| fast | 10457 to 10538 Hz (29.6 Hz sigma) | 7989 to 8027 Hz (13.8 Hz sigma) |
+| tt | 7823 to 7894 Hz (25.5 Hz sigma) | 7965 to 8036 Hz (24.9 Hz sigma) |
+| slow | 6137 to 6196 Hz (21.0 Hz sigma) | 7956 to 8028 Hz (21.7 Hz sigma) |
+| fast | 10330 to 10419 Hz (31.8 Hz sigma) | 7975 to 8023 Hz (14.1 Hz sigma) |
 
 After the trim the spread is set by the code step of about 1.2 %, since each
 sample lands on its own code.
@@ -192,7 +217,8 @@ sample lands on its own code.
 The model bench runs the same procedure on the error-and-noise model, whose
 parameters come from runs of the blocks at 27 C and 1.3 V, and applies the
 code to the transistors. Over 200 model samples a corner the trimmed f0 spans
-7953 to 8047 Hz, against 6137 to 10537 Hz at code 27 (`doc/trim_records.rst`).
+7953 to 8047 Hz, against 6137 to 10537 Hz at code 27 (`doc/trim_records.rst`,
+made on the first release's circuit without bp's load and not run again).
 
 ## Model
 
@@ -201,8 +227,16 @@ pole, Zx as rx + s lx, the X pair's uncopied gx and Cx, and rzo and Cz at Z.
 The banks are a fixed part and six parts with their switch junctions, each
 resistor string a pi section, and the filter is solved node by node. The noise
 part carries Rx1, Rz, the source, the core's input-referred and Z current noise
-and the vcm noise, and integrates the output from 100 Hz to 8 kHz. The model
-bench (`benches/model_bench.py`) takes every parameter from runs of the blocks
-at the corner, prints them beside the transistors' f0, Q, gain and noise, and
-gives the rows model_f0, model_trim and dynamic_range. The planted fault
-`rx1_segment_skipped` moves the model's Rx1 and Q and fails q.
+and the vcm noise, and integrates the output from 100 Hz to 8 kHz. Z is the
+band-pass output, with bp's 0.2 pF load on it. The model bench
+(`benches/model_bench.py`) takes every parameter from runs of the blocks at the
+corner, prints them beside the transistors' f0, Q, gain, bp's gain at f0 and
+noise, prints each noise share, and gives the rows model_f0, model_trim,
+model_bp and dynamic_range. The planted fault `rx1_segment_skipped` moves the
+model's Rx1 and Q and fails q, and `kick_switch_on_disable`, the start-up kick's
+series switch driven from the wrong level, fails wake.
+
+At tt the model's 34.0 uVrms at lp (transistors 34.2 uVrms) splits into the Z
+current 28.6 uV, the error amplifier 14.0 uV, Rx1 9.0 uV, vcm 6.8 uV, Rz 4.4
+uV and the source 1.1 uV (model bench, sign-off run). Before the vcm reference
+was filtered, vcm gave 28.7 uV of 44.3 uV.
