@@ -659,6 +659,36 @@ loop's speed. The noise bench on the transistors itemises only the resistors
 (ngspice gives no per-device noise for the kit's transistors): Rx1 9.0 uV, Rz
 4.3 uV and the source 1.1 uV at tt, which agree with the model's shares.
 
+THD over 32 samples
+-------------------
+
+The sign-off run holds THD under mismatch on four samples a corner, which
+understates its spread. ``make thd-records`` runs the ``thd`` bench (400 mVpp
+at lp at 1 kHz, the worst of vin DC at vcm +/- 50 mV, trimmed code, extracted
+core) over 32 mismatch samples at tt and at slow, outside CI. It ran on the
+circuits and benches of commit f514a46 (the summary was written on a9982ca,
+which changed only documents and plot scripts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Median
+     - Worst (sample)
+     - At or under -54 dB
+   * - tt
+     - -48.6 dB
+     - -39.0 dB (20)
+     - 6 of 32 (19 %)
+   * - slow
+     - -47.4 dB
+     - -38.4 dB (20)
+     - 3 of 32 (9 %)
+
+So most parts miss the specification's -54 dB at 1 kHz once mismatch is in,
+although the nominal sample meets it at every corner (-59.4 dB at worst). This
+is the own row thd_mismatch, out of reach after three recorded attempts.
+
 Trim records
 ------------
 
@@ -666,7 +696,9 @@ Trim records
 mismatch samples at each corner (seeds 1 to 200), each model built from the
 block runs of its own sample at 27 C and 1.3 V, and compared the model with the
 transistors on the eight samples that the sign-off run draws. The results, and
-the run that made them, are in the generated ``doc/trim_records.rst``.
+the run that made them, are in the generated ``doc/trim_records.rst``. Those
+records are of the first release's circuit, before bp's load, ena and the vcm
+filter, and were not run again for this one.
 
 .. image:: trim_records.png
 
