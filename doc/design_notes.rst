@@ -904,9 +904,12 @@ row:
      - about 1.011 once extraction adds its 0.45 %, and the NMOS units cost
        bp_noise as in attempt 2
 
-The core stays as it was, and ``current_gain`` and ``bp_gain_f0_mismatch``
-stay listed. bp's gain at f0 on the nominal sample is within its own +/- 1 dB
-row, about 0.9 dB high.
+The core stays as it was, and ``current_gain`` stays listed. bp's gain at f0
+is within its own +/- 1 dB rows, 0.82 to 0.98 dB on the nominal sample and 0.26
+to 0.94 dB over eight samples a corner (sign-off run on commit 3878cb0). While
+the bias cells were still changing, the same eight samples read -0.67 to +1.26
+dB (``trim``, 8 samples, every corner): the vcm filter added devices, so every
+seed draws other thresholds, and the margin to +1 dB is small on either draw.
 
 THD at bp
    bp's THD at f0 for 400 mVpp is about -31 dB at tt (``thd_bp``, nominal),
