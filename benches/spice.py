@@ -24,6 +24,14 @@ def bits(code):
     return [(int(code) >> bit) & 1 for bit in range(BITS)]
 
 
+def magnitude_db(value):
+    """Gain in dB of one complex transfer value."""
+    magnitude = abs(complex(value))
+    if not np.isfinite(magnitude) or magnitude == 0:
+        raise SimulationError(f"no gain can be read from {value!r}")
+    return 20 * np.log10(magnitude)
+
+
 class Session:
     """ngspice in pipe mode. Every command batch ends with a marker, and any error line raises."""
 
@@ -123,7 +131,10 @@ class Fixture(Session):
         return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
     def gain_db(self, frequency, output="lp"):
+        """Gain from vin to lp or bp at one frequency; bp is inverting, so only the magnitude counts."""
         if output not in ("lp", "bp"):
             raise ValueError(f"no output {output!r}: the macro has lp and bp")
         data = self.table(f"v({output})/v(vin)", f"ac lin 1 {frequency} {frequency}")
-        return 20 * np.log10(abs(complex(data[-1, 1], data[-1, 2])))
+        if data.shape != (1, 3):
+            raise SimulationError(f"{output}/vin at {frequency} Hz: expected one complex point, got shape {data.shape}")
+        return magnitude_db(complex(data[0, 1], data[0, 2]))

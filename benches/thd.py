@@ -19,11 +19,6 @@ PERIODS = 4
 OUTPUT_PEAK = 0.2
 
 
-def gain_at(fixture, output, frequency):
-    data = fixture.table(f"v({output})/v(vin)", f"ac lin 1 {frequency} {frequency}")
-    return abs(complex(data[-1, 1], data[-1, 2]))
-
-
 argument = sys.argv[1] if len(sys.argv) > 1 else "1000"
 output = "bp" if argument == "bp" else "lp"
 if output == "lp":
@@ -44,7 +39,7 @@ with Fixture(os.environ.get("SIGNOFF_DIR", "build/thd"), extra=["vsource src vcm
             sys.exit(f"thd: the trimmed f0 of {frequency:g} Hz is not a band-pass tone")
 
     # drive for 400 mVpp at the output, from the trimmed gain at the tone
-    peak_in = OUTPUT_PEAK / gain_at(fixture, output, frequency)
+    peak_in = OUTPUT_PEAK / 10 ** (fixture.gain_db(frequency, output) / 20)
     stop = 2e-3 + PERIODS / frequency
     step = min(1e-6, 1 / (100 * frequency))
     results = []

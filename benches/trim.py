@@ -1,6 +1,5 @@
 """Trim bench: the production trim on the macro, then f0, Q and the passband gain at the corner."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -15,21 +14,6 @@ from model.trim import NOMINAL_CODE, TRIM_TEMP, TRIM_VDD, trim  # noqa: E402
 def f0_of(fixture):
     freqs, response = fixture.response()
     return fit_biquad(freqs, response)
-
-
-def magnitude_db(value):
-    """Gain in dB of one complex transfer value; bp is inverting, so only its magnitude counts."""
-    magnitude = abs(complex(value))
-    if not math.isfinite(magnitude) or magnitude == 0:
-        raise ValueError(f"no gain can be read from {value!r}")
-    return 20 * math.log10(magnitude)
-
-
-def bp_gain_db(fixture, frequency):
-    data = fixture.table("v(bp)/v(vin)", f"ac lin 1 {frequency} {frequency}")
-    if data.shape != (1, 3):
-        raise ValueError(f"bp/vin at {frequency} Hz: expected one complex point, got shape {data.shape}")
-    return magnitude_db(complex(data[0, 1], data[0, 2]))
 
 
 def trim_fixture(fixture):
@@ -52,7 +36,7 @@ def main():
         trimmed = trim_fixture(fixture)
         result = f0_of(fixture)
         gain = fixture.gain_db(1000.0)
-        bp_gain = bp_gain_db(fixture, result["f0_hz"])
+        bp_gain = fixture.gain_db(result["f0_hz"], "bp")
 
     for name, value in trimmed.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")

@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from benches.noise import output_node
-from benches.trim import bp_gain_db, magnitude_db
+from benches.spice import Fixture, SimulationError, magnitude_db
 
 
 class Table:
-    """Stands in for the fixture: returns one wrdata table for bp/vin."""
+    """Stands in for the fixture's ngspice session: returns one wrdata table."""
 
     def __init__(self, data):
         self.data = np.asarray(data, dtype=float)
@@ -30,13 +30,13 @@ def test_known_gains(value, expected):
 
 @pytest.mark.parametrize("bad", [0.0, complex(math.nan, 0), complex(0, math.inf)])
 def test_no_gain_from_a_dead_or_broken_value(bad):
-    with pytest.raises(ValueError):
+    with pytest.raises(SimulationError):
         magnitude_db(bad)
 
 
 def test_reads_bp_at_the_fitted_frequency():
     fixture = Table([[7998.5, -0.9, 0.1]])
-    assert bp_gain_db(fixture, 7998.5) == pytest.approx(20 * math.log10(math.hypot(0.9, 0.1)))
+    assert Fixture.gain_db(fixture, 7998.5, "bp") == pytest.approx(20 * math.log10(math.hypot(0.9, 0.1)))
     expression, lines = fixture.asked[0]
     assert expression == "v(bp)/v(vin)"
     assert lines == ("ac lin 1 7998.5 7998.5",)
@@ -44,8 +44,13 @@ def test_reads_bp_at_the_fitted_frequency():
 
 @pytest.mark.parametrize("data", [[[8000.0, 1.0]], [[8000.0, 1.0, 0.0], [9000.0, 1.0, 0.0]]])
 def test_a_garbled_table_fails(data):
+    with pytest.raises(SimulationError):
+        Fixture.gain_db(Table(data), 8000.0, "bp")
+
+
+def test_an_unknown_output_fails():
     with pytest.raises(ValueError):
-        bp_gain_db(Table(data), 8000.0)
+        Fixture.gain_db(Table([[8000.0, 1.0, 0.0]]), 8000.0, "hp")
 
 
 def test_noise_output_defaults_to_lp():
