@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := build/xschem/ccii_ea.spice build/xschem/ccii_xstage.spice build/xschem/ccii_zmirror.spice
 
-.PHONY: all netlists layout picture requirements test response crossings curves trim-records thd-records clean
+.PHONY: all netlists layout picture requirements test response crossings dips curves trim-records thd-records clean
 
 all: netlists layout
 
@@ -66,8 +66,19 @@ crossings: netlists layout
 	  --samples 0 -j $(JOBS) --out build/crossings/runs > build/crossings/figures.txt 2>&1; \
 	  status=$$?; cat build/crossings/figures.txt; exit $$status
 
+# vcm after supply dips, sags, a train of sags and a wake inside a sag, at tt, slow and fast,
+# nominal sample, outside CI. A case over 2 mV makes signoff sim exit 1, and the summary
+# lists it, so only a status above 1 stops here; the summary fails on a run with no figure.
+dips: netlists layout
+	@mkdir -p build/dips
+	signoff sim benches/dips.toml dip_grid --corner tt,slow,fast --samples 0 -j $(JOBS) \
+	  --out build/dips/runs > build/dips/sim.txt 2>&1; status=$$?; tail -5 build/dips/sim.txt; test $$status -le 1
+	$(PYTHON) benches/dips_summary.py build/dips/runs build/dips/summary.md \
+	  "commit $$(git rev-parse --short HEAD)$$(git status --short | grep -q . && echo ', with uncommitted changes in the tree')"
+	cat build/dips/summary.md
+
 # the datasheet's curves and figures at tt, slow and fast, nominal sample, outside CI
-CURVE_BENCHES := supply psrr response noise f0_code thd250 thd500 thd thd2k thd3k thd4k thd6k thd8k thd_bp
+CURVE_BENCHES := supply psrr response noise f0_code thd250 thd500 thd thd2k thd3k thd4k thd6k thd8k thd_bp idd_signal idd_amplitude
 SIGNOFF_VALUES ?= build/signoff/biquad/spec/values.csv
 # signoff sim exits 1 where a row misses at a corner outside its own list (idd at fast), so
 # only a status above 1 stops here. It empties its folder first, and the readers below fail
@@ -84,6 +95,7 @@ curves: netlists layout requirements
 	$(PYTHON) doc/plot_noise_density.py build/curves/runs/spec/noise doc/noise_density.png
 	$(PYTHON) doc/plot_thd_frequency.py build/curves/runs/spec doc/thd_frequency.png
 	$(PYTHON) doc/plot_f0_code.py build/curves/runs/spec/f0_code doc/f0_code.png
+	$(PYTHON) doc/plot_idd_amplitude.py build/curves/runs/spec doc/idd_amplitude.png
 	$(PYTHON) doc/plot_mismatch_spread.py $(SIGNOFF_VALUES) doc/mismatch_spread.png
 
 # the production trim on the model over 200 samples a corner, and the model against the transistors

@@ -15,7 +15,8 @@ alter eena gain=0
 tran 1u 2m
 
 * floating nodes inside the core drift for a while after power-up, so average late
-let idd_avg = -1
+* A failed meas keeps the old value, so it starts at one that prints nothing.
+let idd_avg = 1
 meas tran idd_avg avg i(vdd) from=1.8m to=2m
 let last = length(time) - 1
 let vcm_off_mv = v(vcm)[last]*1e3

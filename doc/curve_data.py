@@ -196,3 +196,50 @@ def read_samples(path, rows, corners=CORNERS):
                 raise CurveDataError(f"{path}: row {row} at {corner} has samples {sorted(samples)}")
             result[row][corner] = [samples[sample] for sample in sorted(samples)]
     return result, units
+
+
+def read_sweep(config, row, parameter):
+    """The values of one parameter in the at table of a [[spec]] row of a configuration (not its includes)."""
+    try:
+        content = tomllib.loads(_text(config))
+    except tomllib.TOMLDecodeError as error:
+        raise CurveDataError(f"{config}: {error}") from None
+    specs = [spec for spec in content.get("spec", []) if spec.get("name") == row]
+    if len(specs) != 1:
+        raise CurveDataError(f"{config} has {len(specs)} rows {row}, not one")
+    values = specs[0].get("at", {}).get(parameter)
+    if not isinstance(values, list) or len(values) < 2:
+        raise CurveDataError(f"{config}: row {row} sweeps no list of {parameter}")
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values):
+        raise CurveDataError(f"{config}: row {row} gives a {parameter} that is not a number")
+    if len(set(values)) != len(values):
+        raise CurveDataError(f"{config}: row {row} gives a {parameter} twice")
+    return values
+
+
+def read_idd_amplitude(runs, amplitudes, corners=CORNERS):
+    """Measured lp amplitude and the average and peak supply current of each run of the idd_amplitude bench.
+
+    runs is the bench's folder, which holds a run for each corner and set amplitude in mVpp, named as
+    signoff sim names them (tt_lp_mvpp_200). Returns {corner: {"set_mvpp", "lp_mvpp", "idd_ua", "peak_ua"}},
+    each an array in rising amplitude.
+    """
+    amplitudes = sorted(amplitudes)
+    if len(amplitudes) < 2 or amplitudes[0] < 0 or len(set(amplitudes)) != len(amplitudes):
+        raise CurveDataError(f"amplitudes {amplitudes} are not two or more distinct values from 0 mVpp up")
+    curves = {}
+    for corner in corners:
+        rows = []
+        for amplitude in amplitudes:
+            log = Path(runs) / f"{corner}_lp_mvpp_{amplitude:g}" / "run.log"
+            figures = read_figures(log, ["lp_out_mvpp", "idd_signal_ua", "idd_peak_ua"])
+            # the deck holds lp to 3 % and 1 mV of the set amplitude; more than this is a run of another amplitude
+            if abs(figures["lp_out_mvpp"] - amplitude) > 0.05 * amplitude + 2:
+                raise CurveDataError(f"{log}: lp swings {figures['lp_out_mvpp']:g} mVpp, not {amplitude:g}")
+            if not 0 < figures["idd_signal_ua"] <= figures["idd_peak_ua"]:
+                raise CurveDataError(f"{log}: average {figures['idd_signal_ua']:g} uA and peak "
+                                     f"{figures['idd_peak_ua']:g} uA are not 0 < average <= peak")
+            rows.append((amplitude, figures["lp_out_mvpp"], figures["idd_signal_ua"], figures["idd_peak_ua"]))
+        columns = np.array(rows).T
+        curves[corner] = dict(zip(("set_mvpp", "lp_mvpp", "idd_ua", "peak_ua"), columns))
+    return curves

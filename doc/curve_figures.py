@@ -24,8 +24,10 @@ FIGURES = {
     "thd8k": ["thd_db"],
     "thd_bp": ["tone_hz", "thd_db"],
     "f0_code": ["f0_code0_hz", "f0_code63_hz"],
+    "idd_signal": ["lp_out_mvpp", "idd_idle_ua", "idd_signal_ua", "idd_peak_ua", "vinv_idle_ua", "vinv_signal_ua",
+                   "vinv_share_pct"],
 }
-DECKS = {"supply", "psrr"}
+DECKS = {"supply", "psrr", "idd_signal"}
 
 if __name__ == "__main__":
     print("\n".join(figure_table(Path(sys.argv[1]), FIGURES, DECKS)))

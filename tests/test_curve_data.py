@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from doc.curve_data import (CurveDataError, figure_table, read_f0_code, read_figures, read_limits,
-                            read_noise_density, read_response, read_samples)
+from doc.curve_data import (CurveDataError, figure_table, read_f0_code, read_figures, read_idd_amplitude,
+                            read_limits, read_noise_density, read_response, read_samples, read_sweep)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -315,3 +315,157 @@ def test_thd_plot_fails_without_the_bp_run(tmp_path):
     (runs / "thd_bp" / "fast" / "command.log").unlink()
     result, target = plot_thd(tmp_path, runs)
     assert result.returncode != 0 and not target.exists()
+
+
+# supply current against the output amplitude
+
+# lp amplitude, average and peak current of each run, from make curves' benches on the macro
+IDD_RUNS = {
+    "tt": {0: (0.0011, 32.0489, 32.0489), 100: (100.158, 32.5897, 33.2676), 200: (200.254, 34.2664, 37.4784),
+           300: (300.293, 37.2365, 45.7258), 400: (400.314, 41.6532, 58.5768)},
+    "slow": {0: (0.0002, 22.6914, 22.6916), 100: (100.197, 23.1132, 24.0133), 200: (200.28, 24.4602, 26.6283),
+             300: (300.331, 26.9823, 32.7936), 400: (400.457, 30.952, 44.5849)},
+    "fast": {0: (0.0038, 43.7284, 43.7285), 100: (100.109, 44.2391, 45.1307), 200: (200.199, 45.7946, 49.2002),
+             300: (300.261, 48.471, 56.6921), 400: (400.309, 52.3546, 68.1332)},
+}
+AMPLITUDES = [0, 100, 200, 300, 400]
+
+
+def idd_runs(tmp_path, runs=IDD_RUNS):
+    """The idd_amplitude bench's folder, each run the case log with its own amplitude and currents."""
+    text = (CASES / "idd_amplitude_run.log").read_text()
+    for corner, points in runs.items():
+        for amplitude, (swing, average, peak) in points.items():
+            folder = tmp_path / "idd_amplitude" / f"{corner}_lp_mvpp_{amplitude}"
+            folder.mkdir(parents=True)
+            log = (text.replace("lp_out_mvpp = 200.254", f"lp_out_mvpp = {swing}")
+                   .replace("idd_signal_ua = 34.2664", f"idd_signal_ua = {average}")
+                   .replace("idd_peak_ua = 37.4784", f"idd_peak_ua = {peak}"))
+            (folder / "run.log").write_text(log)
+    return tmp_path / "idd_amplitude"
+
+
+def test_idd_amplitude_known_answer(tmp_path):
+    curves = read_idd_amplitude(idd_runs(tmp_path), AMPLITUDES)
+    assert list(curves) == ["tt", "slow", "fast"]
+    assert curves["tt"]["set_mvpp"].tolist() == AMPLITUDES
+    assert curves["tt"]["lp_mvpp"][2] == 200.254
+    assert curves["tt"]["idd_ua"].tolist() == [32.0489, 32.5897, 34.2664, 37.2365, 41.6532]
+    assert curves["tt"]["idd_ua"][-1] - curves["tt"]["idd_ua"][0] == pytest.approx(9.6043)
+    assert curves["tt"]["peak_ua"][-1] == 58.5768
+    assert curves["slow"]["idd_ua"][-1] == 30.952
+    assert curves["fast"]["idd_ua"][0] == 43.7284
+
+
+def test_idd_amplitude_rises_in_either_order(tmp_path):
+    runs = idd_runs(tmp_path)
+    forward = read_idd_amplitude(runs, AMPLITUDES)
+    backward = read_idd_amplitude(runs, list(reversed(AMPLITUDES)))
+    for corner in forward:
+        for name in forward[corner]:
+            assert backward[corner][name].tolist() == forward[corner][name].tolist()
+    assert forward["fast"]["idd_ua"].tolist() == sorted(forward["fast"]["idd_ua"].tolist())
+
+
+def test_idd_amplitude_the_case_log_alone(tmp_path):
+    folder = tmp_path / "idd_amplitude" / "tt_lp_mvpp_200"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text((CASES / "idd_amplitude_run.log").read_text())
+    assert read_figures(folder / "run.log", ["lp_out_mvpp", "idd_signal_ua", "idd_peak_ua"]) == {
+        "lp_out_mvpp": 200.254, "idd_signal_ua": 34.2664, "idd_peak_ua": 37.4784}
+    with pytest.raises(CurveDataError):
+        read_idd_amplitude(tmp_path / "idd_amplitude", [0, 200], corners=("tt",))
+
+
+@pytest.mark.parametrize("corner, amplitude, old, new", [
+    ("slow", 300, "idd_signal_ua = 26.9823", "idd_signal: lp swings 251.2 mVpp, not 300, no current printed"),
+    ("fast", 100, "idd_signal_ua = 44.2391", "idd_signal_ua = 44.23.91"),
+    ("tt", 400, "idd_peak_ua = 58.5768", "idd_peak_ua = 40.1"),
+    ("tt", 0, "idd_signal_ua = 32.0489", "idd_signal_ua = -32.0489"),
+    ("fast", 400, "lp_out_mvpp = 400.309", "lp_out_mvpp = 300.261"),
+    ("slow", 0, "lp_out_mvpp = 0.0002", "lp_out_mvpp = 100.197"),
+])
+def test_garbled_idd_amplitude_fails(tmp_path, corner, amplitude, old, new):
+    runs = idd_runs(tmp_path)
+    log = runs / f"{corner}_lp_mvpp_{amplitude}" / "run.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(CurveDataError):
+        read_idd_amplitude(runs, AMPLITUDES)
+
+
+def test_idd_amplitude_fails_without_a_run(tmp_path):
+    runs = idd_runs(tmp_path)
+    (runs / "fast_lp_mvpp_300" / "run.log").unlink()
+    with pytest.raises(CurveDataError):
+        read_idd_amplitude(runs, AMPLITUDES)
+    with pytest.raises(CurveDataError):
+        read_idd_amplitude(runs, AMPLITUDES[:3] + [250])
+
+
+@pytest.mark.parametrize("amplitudes", [[400], [100, 100, 200], [-100, 0, 100]])
+def test_idd_amplitude_refuses_a_bad_sweep(tmp_path, amplitudes):
+    with pytest.raises(CurveDataError):
+        read_idd_amplitude(idd_runs(tmp_path), amplitudes)
+
+
+def test_sweep_known_answer():
+    assert read_sweep(CASES / "idd_sweep.toml", "idd_amplitude", "lp_mvpp") == AMPLITUDES
+
+
+@pytest.mark.parametrize("row, parameter, old, new", [
+    ("idd_amplitude", "temp", "", ""),
+    ("idd_amplitude", "vdd", "", ""),
+    ("idd_signal", "lp_mvpp", "", ""),
+    ("idd_amplitude", "lp_mvpp", "[0, 100, 200, 300, 400]", "[0, 100, 100, 400]"),
+    ("idd_amplitude", "lp_mvpp", "[0, 100, 200, 300, 400]", '["0", "100"]'),
+    ("idd_amplitude", "lp_mvpp", "[0, 100, 200, 300, 400]", "[0, 100, 200"),
+    ("idd_amplitude", "lp_mvpp", '[[spec]]\nname = "idd_amplitude"', '[[spec]]\nname = "idd_other"'),
+])
+def test_garbled_sweep_fails(tmp_path, row, parameter, old, new):
+    with pytest.raises(CurveDataError):
+        read_sweep(altered(tmp_path, "idd_sweep.toml", old, new), row, parameter)
+
+
+def test_missing_sweep_config_fails(tmp_path):
+    with pytest.raises(CurveDataError):
+        read_sweep(tmp_path / "curves.toml", "idd_amplitude", "lp_mvpp")
+
+
+def test_curve_figures_lists_the_signal_current():
+    from doc.curve_figures import DECKS, FIGURES
+    assert {"idd_idle_ua", "idd_signal_ua", "idd_peak_ua", "vinv_share_pct"} <= set(FIGURES["idd_signal"])
+    assert "idd_signal" in DECKS
+
+
+# the supply current plot, over the amplitudes that benches/curves.toml sweeps
+
+def plot_idd(tmp_path, runs):
+    target = tmp_path / "idd.png"
+    environment = dict(os.environ, MPLCONFIGDIR=str(tmp_path / "matplotlib"))
+    result = subprocess.run([sys.executable, "doc/plot_idd_amplitude.py", str(runs.parent), str(target)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    return result, target
+
+
+def swept_runs(tmp_path):
+    amplitudes = read_sweep(ROOT / "benches" / "curves.toml", "idd_amplitude", "lp_mvpp")
+    idle = {"tt": 32.0, "slow": 22.7, "fast": 43.7}
+    points = {corner: {amplitude: (amplitude + 0.3, current + 6e-5 * amplitude ** 2, current + 0.07 * amplitude)
+                       for amplitude in amplitudes} for corner, current in idle.items()}
+    return idd_runs(tmp_path, points)
+
+
+def test_idd_plot_draws_every_corner(tmp_path):
+    result, target = plot_idd(tmp_path, swept_runs(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert target.stat().st_size > 1000
+
+
+def test_idd_plot_fails_without_a_run(tmp_path):
+    runs = swept_runs(tmp_path)
+    (runs / "slow_lp_mvpp_0" / "run.log").unlink()
+    result, target = plot_idd(tmp_path, runs)
+    assert result.returncode != 0
+    assert "CurveDataError" in result.stderr
+    assert not target.exists()

@@ -927,25 +927,6 @@ C {devices/lab_pin.sym} 2120 870 0 1 {name=l920 lab=timer}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l921 lab=disable}
 C {devices/lab_pin.sym} 2120 930 0 1 {name=l922 lab=vss}
 C {devices/lab_pin.sym} 2120 900 0 1 {name=l923 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M_filter
-W=0.42
-L=20
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905
-nrs=0.6905
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 570 0 1 {name=l900 lab=trip}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l901 lab=trip}
-C {devices/lab_pin.sym} 920 630 0 1 {name=l902 lab=reference}
-C {devices/lab_pin.sym} 920 600 0 1 {name=l903 lab=reference}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 900 0 0 {name=M_bypass
 W=4
 L=0.35
@@ -964,7 +945,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 920 870 0 1 {name=l904 lab=trip}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l905 lab=release}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l906 lab=reference}
-C {devices/lab_pin.sym} 920 900 0 1 {name=l907 lab=reference}
+C {devices/lab_pin.sym} 920 900 0 1 {name=l907 lab=trip}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=M_settling_p
 W=0.84
 L=0.5
@@ -1098,17 +1079,13 @@ C {devices/lab_pin.sym} 1820 220 0 1 {name=l908 lab=tail}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l909 lab=nbias}
 C {devices/lab_pin.sym} 1820 280 0 1 {name=l910 lab=vss}
 C {devices/lab_pin.sym} 1820 250 0 1 {name=l911 lab=vss}
-T {Pseudo-resistor in deep subthreshold with its gate
-on trip, above 5 Gohm at fast. Its body sits on reference,
-so no junction on that node is biased and no leakage
-or gmin current pulls reference off trip} 700 660 0 0 0.25 0.25 {}
-T {About 20 pF. With M_filter the corner sits near 1 Hz
-at fast and far lower at tt, so neither trip's noise nor
-nbias's reaches vcm. The buffer's own noise is left} 1250 660 0 0 0.25 0.25 {}
-T {Shorts M_filter until the timer runs out, so reference
-follows trip at power-up and after ena. W/L = 11 fills
-C_filter in a few us at slow, where its gate sees only
-trip. Body on reference as M_filter} 700 960 0 0 0.25 0.25 {}
+T {About 20 pF. With M_filter_0 and M_filter_1 the corner
+from trip to vcm sits near 3 Hz at slow, 5 Hz at tt and 9 Hz
+at fast, so neither trip noise nor nbias noise reaches vcm} 1250 660 0 0 0.25 0.25 {}
+T {Shorts the filter until the timer runs out: at power-up,
+after ena, and after any parting of trip and reference.
+W/L = 11 fills C_filter in a few us at slow, where its gate
+sees only trip. Well on trip, as the filter units} 700 960 0 0 0.25 0.25 {}
 T {A long copy of an nbias unit, about 7 nA} 1400 960 0 0 0.25 0.25 {}
 T {1:8 mirror, about 1 nA into C_timer} 1600 520 0 0 0.25 0.25 {}
 T {About 2 pF. It crosses the inverter's threshold
@@ -1120,3 +1097,750 @@ so the next wake bypasses the filter again} 2050 1060 0 0 0.25 0.25 {}
 T {Two inverters square the timer's slow ramp, so
 M_bypass opens at once. L=0.5 for leakage at fast.
 Their through current flows only while the timer crosses} 2350 960 0 0 0.25 0.25 {}
+T {Bounded filter} 3040 480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 600 0 0 {name=M_filter_0
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3120 570 0 1 {name=lw1 lab=filter_mid}
+C {devices/lab_pin.sym} 3080 600 0 0 {name=lw2 lab=filter_gate}
+C {devices/lab_pin.sym} 3120 630 0 1 {name=lw3 lab=reference}
+C {devices/lab_pin.sym} 3120 600 0 1 {name=lw4 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 600 0 0 {name=M_filter_1
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 570 0 1 {name=lw5 lab=trip}
+C {devices/lab_pin.sym} 3180 600 0 0 {name=lw6 lab=filter_gate}
+C {devices/lab_pin.sym} 3220 630 0 1 {name=lw7 lab=filter_mid}
+C {devices/lab_pin.sym} 3220 600 0 1 {name=lw8 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 600 0 0 {name=M_filter_replica_0
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 570 0 1 {name=lw9 lab=trip}
+C {devices/lab_pin.sym} 3380 600 0 0 {name=lw10 lab=filter_gate}
+C {devices/lab_pin.sym} 3420 630 0 1 {name=lw11 lab=filter_gate}
+C {devices/lab_pin.sym} 3420 600 0 1 {name=lw12 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3450 600 0 0 {name=M_filter_replica_1
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3470 570 0 1 {name=lw13 lab=trip}
+C {devices/lab_pin.sym} 3430 600 0 0 {name=lw14 lab=filter_gate}
+C {devices/lab_pin.sym} 3470 630 0 1 {name=lw15 lab=filter_gate}
+C {devices/lab_pin.sym} 3470 600 0 1 {name=lw16 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 600 0 0 {name=M_filter_replica_2
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3520 570 0 1 {name=lw17 lab=trip}
+C {devices/lab_pin.sym} 3480 600 0 0 {name=lw18 lab=filter_gate}
+C {devices/lab_pin.sym} 3520 630 0 1 {name=lw19 lab=filter_gate}
+C {devices/lab_pin.sym} 3520 600 0 1 {name=lw20 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3550 600 0 0 {name=M_filter_replica_3
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3570 570 0 1 {name=lw21 lab=trip}
+C {devices/lab_pin.sym} 3530 600 0 0 {name=lw22 lab=filter_gate}
+C {devices/lab_pin.sym} 3570 630 0 1 {name=lw23 lab=filter_gate}
+C {devices/lab_pin.sym} 3570 600 0 1 {name=lw24 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 600 0 0 {name=M_filter_replica_4
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 570 0 1 {name=lw25 lab=trip}
+C {devices/lab_pin.sym} 3580 600 0 0 {name=lw26 lab=filter_gate}
+C {devices/lab_pin.sym} 3620 630 0 1 {name=lw27 lab=filter_gate}
+C {devices/lab_pin.sym} 3620 600 0 1 {name=lw28 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3650 600 0 0 {name=M_filter_replica_5
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3670 570 0 1 {name=lw29 lab=trip}
+C {devices/lab_pin.sym} 3630 600 0 0 {name=lw30 lab=filter_gate}
+C {devices/lab_pin.sym} 3670 630 0 1 {name=lw31 lab=filter_gate}
+C {devices/lab_pin.sym} 3670 600 0 1 {name=lw32 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 600 0 0 {name=M_filter_replica_6
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 570 0 1 {name=lw33 lab=trip}
+C {devices/lab_pin.sym} 3680 600 0 0 {name=lw34 lab=filter_gate}
+C {devices/lab_pin.sym} 3720 630 0 1 {name=lw35 lab=filter_gate}
+C {devices/lab_pin.sym} 3720 600 0 1 {name=lw36 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3750 600 0 0 {name=M_filter_replica_7
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3770 570 0 1 {name=lw37 lab=trip}
+C {devices/lab_pin.sym} 3730 600 0 0 {name=lw38 lab=filter_gate}
+C {devices/lab_pin.sym} 3770 630 0 1 {name=lw39 lab=filter_gate}
+C {devices/lab_pin.sym} 3770 600 0 1 {name=lw40 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 600 0 0 {name=M_filter_replica_8
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 570 0 1 {name=lw41 lab=trip}
+C {devices/lab_pin.sym} 3780 600 0 0 {name=lw42 lab=filter_gate}
+C {devices/lab_pin.sym} 3820 630 0 1 {name=lw43 lab=filter_gate}
+C {devices/lab_pin.sym} 3820 600 0 1 {name=lw44 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3850 600 0 0 {name=M_filter_replica_9
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3870 570 0 1 {name=lw45 lab=trip}
+C {devices/lab_pin.sym} 3830 600 0 0 {name=lw46 lab=filter_gate}
+C {devices/lab_pin.sym} 3870 630 0 1 {name=lw47 lab=filter_gate}
+C {devices/lab_pin.sym} 3870 600 0 1 {name=lw48 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 600 0 0 {name=M_filter_replica_10
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 570 0 1 {name=lw49 lab=trip}
+C {devices/lab_pin.sym} 3880 600 0 0 {name=lw50 lab=filter_gate}
+C {devices/lab_pin.sym} 3920 630 0 1 {name=lw51 lab=filter_gate}
+C {devices/lab_pin.sym} 3920 600 0 1 {name=lw52 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3950 600 0 0 {name=M_filter_replica_11
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3970 570 0 1 {name=lw53 lab=trip}
+C {devices/lab_pin.sym} 3930 600 0 0 {name=lw54 lab=filter_gate}
+C {devices/lab_pin.sym} 3970 630 0 1 {name=lw55 lab=filter_gate}
+C {devices/lab_pin.sym} 3970 600 0 1 {name=lw56 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 600 0 0 {name=M_filter_replica_12
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 570 0 1 {name=lw57 lab=trip}
+C {devices/lab_pin.sym} 3980 600 0 0 {name=lw58 lab=filter_gate}
+C {devices/lab_pin.sym} 4020 630 0 1 {name=lw59 lab=filter_gate}
+C {devices/lab_pin.sym} 4020 600 0 1 {name=lw60 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4050 600 0 0 {name=M_filter_replica_13
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4070 570 0 1 {name=lw61 lab=trip}
+C {devices/lab_pin.sym} 4030 600 0 0 {name=lw62 lab=filter_gate}
+C {devices/lab_pin.sym} 4070 630 0 1 {name=lw63 lab=filter_gate}
+C {devices/lab_pin.sym} 4070 600 0 1 {name=lw64 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 600 0 0 {name=M_filter_replica_14
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4120 570 0 1 {name=lw65 lab=trip}
+C {devices/lab_pin.sym} 4080 600 0 0 {name=lw66 lab=filter_gate}
+C {devices/lab_pin.sym} 4120 630 0 1 {name=lw67 lab=filter_gate}
+C {devices/lab_pin.sym} 4120 600 0 1 {name=lw68 lab=trip}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4150 600 0 0 {name=M_filter_replica_15
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4170 570 0 1 {name=lw69 lab=trip}
+C {devices/lab_pin.sym} 4130 600 0 0 {name=lw70 lab=filter_gate}
+C {devices/lab_pin.sym} 4170 630 0 1 {name=lw71 lab=filter_gate}
+C {devices/lab_pin.sym} 4170 600 0 1 {name=lw72 lab=trip}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 900 0 0 {name=M_filter_sink
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 870 0 1 {name=lw73 lab=filter_gate}
+C {devices/lab_pin.sym} 3380 900 0 0 {name=lw74 lab=nbias}
+C {devices/lab_pin.sym} 3420 930 0 1 {name=lw75 lab=vss}
+C {devices/lab_pin.sym} 3420 900 0 1 {name=lw76 lab=vss}
+T {Window comparator} 3040 1300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 1420 0 0 {name=M_rise_diode
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3120 1390 0 1 {name=lw77 lab=vdd}
+C {devices/lab_pin.sym} 3080 1420 0 0 {name=lw78 lab=rise_diode}
+C {devices/lab_pin.sym} 3120 1450 0 1 {name=lw79 lab=rise_diode}
+C {devices/lab_pin.sym} 3120 1420 0 1 {name=lw80 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1420 0 0 {name=M_rise_mirror
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 1390 0 1 {name=lw81 lab=vdd}
+C {devices/lab_pin.sym} 3280 1420 0 0 {name=lw82 lab=rise_diode}
+C {devices/lab_pin.sym} 3320 1450 0 1 {name=lw83 lab=rise_out}
+C {devices/lab_pin.sym} 3320 1420 0 1 {name=lw84 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 1720 0 0 {name=M_rise_trip
+W=4
+L=2
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3120 1690 0 1 {name=lw85 lab=rise_diode}
+C {devices/lab_pin.sym} 3080 1720 0 0 {name=lw86 lab=trip}
+C {devices/lab_pin.sym} 3120 1750 0 1 {name=lw87 lab=rise_tail}
+C {devices/lab_pin.sym} 3120 1720 0 1 {name=lw88 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 1720 0 0 {name=M_rise_reference_0
+W=4
+L=2
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 1690 0 1 {name=lw89 lab=rise_out}
+C {devices/lab_pin.sym} 3280 1720 0 0 {name=lw90 lab=reference}
+C {devices/lab_pin.sym} 3320 1750 0 1 {name=lw91 lab=rise_tail}
+C {devices/lab_pin.sym} 3320 1720 0 1 {name=lw92 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 1720 0 0 {name=M_rise_reference_1
+W=4
+L=2
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 1690 0 1 {name=lw93 lab=rise_out}
+C {devices/lab_pin.sym} 3380 1720 0 0 {name=lw94 lab=reference}
+C {devices/lab_pin.sym} 3420 1750 0 1 {name=lw95 lab=rise_tail}
+C {devices/lab_pin.sym} 3420 1720 0 1 {name=lw96 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 2000 0 0 {name=M_rise_tail
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 1970 0 1 {name=lw97 lab=rise_tail}
+C {devices/lab_pin.sym} 3180 2000 0 0 {name=lw98 lab=nbias}
+C {devices/lab_pin.sym} 3220 2030 0 1 {name=lw99 lab=vss}
+C {devices/lab_pin.sym} 3220 2000 0 1 {name=lw100 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 1420 0 0 {name=M_fall_diode
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 1390 0 1 {name=lw101 lab=vdd}
+C {devices/lab_pin.sym} 3780 1420 0 0 {name=lw102 lab=fall_diode}
+C {devices/lab_pin.sym} 3820 1450 0 1 {name=lw103 lab=fall_diode}
+C {devices/lab_pin.sym} 3820 1420 0 1 {name=lw104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 1420 0 0 {name=M_fall_mirror
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 1390 0 1 {name=lw105 lab=vdd}
+C {devices/lab_pin.sym} 3980 1420 0 0 {name=lw106 lab=fall_diode}
+C {devices/lab_pin.sym} 4020 1450 0 1 {name=lw107 lab=fall_out}
+C {devices/lab_pin.sym} 4020 1420 0 1 {name=lw108 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 1720 0 0 {name=M_fall_reference
+W=4
+L=2
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 1690 0 1 {name=lw109 lab=fall_diode}
+C {devices/lab_pin.sym} 3780 1720 0 0 {name=lw110 lab=reference}
+C {devices/lab_pin.sym} 3820 1750 0 1 {name=lw111 lab=fall_tail}
+C {devices/lab_pin.sym} 3820 1720 0 1 {name=lw112 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 1720 0 0 {name=M_fall_trip_0
+W=4
+L=2
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 1690 0 1 {name=lw113 lab=fall_out}
+C {devices/lab_pin.sym} 3980 1720 0 0 {name=lw114 lab=trip}
+C {devices/lab_pin.sym} 4020 1750 0 1 {name=lw115 lab=fall_tail}
+C {devices/lab_pin.sym} 4020 1720 0 1 {name=lw116 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4100 1720 0 0 {name=M_fall_trip_1
+W=4
+L=2
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4120 1690 0 1 {name=lw117 lab=fall_out}
+C {devices/lab_pin.sym} 4080 1720 0 0 {name=lw118 lab=trip}
+C {devices/lab_pin.sym} 4120 1750 0 1 {name=lw119 lab=fall_tail}
+C {devices/lab_pin.sym} 4120 1720 0 1 {name=lw120 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 2000 0 0 {name=M_fall_tail
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 1970 0 1 {name=lw121 lab=fall_tail}
+C {devices/lab_pin.sym} 3880 2000 0 0 {name=lw122 lab=nbias}
+C {devices/lab_pin.sym} 3920 2030 0 1 {name=lw123 lab=vss}
+C {devices/lab_pin.sym} 3920 2000 0 1 {name=lw124 lab=vss}
+T {Parting detect} 4540 1300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 1420 0 0 {name=M_agree_p_rise
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4620 1390 0 1 {name=lw125 lab=vdd}
+C {devices/lab_pin.sym} 4580 1420 0 0 {name=lw126 lab=rise_out}
+C {devices/lab_pin.sym} 4620 1450 0 1 {name=lw127 lab=agree_mid}
+C {devices/lab_pin.sym} 4620 1420 0 1 {name=lw128 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 1570 0 0 {name=M_agree_p_fall
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4620 1540 0 1 {name=lw129 lab=agree_mid}
+C {devices/lab_pin.sym} 4580 1570 0 0 {name=lw130 lab=fall_out}
+C {devices/lab_pin.sym} 4620 1600 0 1 {name=lw131 lab=agree}
+C {devices/lab_pin.sym} 4620 1570 0 1 {name=lw132 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 1770 0 0 {name=M_agree_n_rise
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4620 1740 0 1 {name=lw133 lab=agree}
+C {devices/lab_pin.sym} 4580 1770 0 0 {name=lw134 lab=rise_out}
+C {devices/lab_pin.sym} 4620 1800 0 1 {name=lw135 lab=vss}
+C {devices/lab_pin.sym} 4620 1770 0 1 {name=lw136 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 1770 0 0 {name=M_agree_n_fall
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4720 1740 0 1 {name=lw137 lab=agree}
+C {devices/lab_pin.sym} 4680 1770 0 0 {name=lw138 lab=fall_out}
+C {devices/lab_pin.sym} 4720 1800 0 1 {name=lw139 lab=vss}
+C {devices/lab_pin.sym} 4720 1770 0 1 {name=lw140 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 1420 0 0 {name=M_parted_p
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4920 1390 0 1 {name=lw141 lab=vdd}
+C {devices/lab_pin.sym} 4880 1420 0 0 {name=lw142 lab=agree}
+C {devices/lab_pin.sym} 4920 1450 0 1 {name=lw143 lab=parted}
+C {devices/lab_pin.sym} 4920 1420 0 1 {name=lw144 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 1770 0 0 {name=M_parted_n
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4920 1740 0 1 {name=lw145 lab=parted}
+C {devices/lab_pin.sym} 4880 1770 0 0 {name=lw146 lab=agree}
+C {devices/lab_pin.sym} 4920 1800 0 1 {name=lw147 lab=vss}
+C {devices/lab_pin.sym} 4920 1770 0 1 {name=lw148 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 1770 0 0 {name=M_timer_parted
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 1740 0 1 {name=lw149 lab=timer}
+C {devices/lab_pin.sym} 5080 1770 0 0 {name=lw150 lab=parted}
+C {devices/lab_pin.sym} 5120 1800 0 1 {name=lw151 lab=vss}
+C {devices/lab_pin.sym} 5120 1770 0 1 {name=lw152 lab=vss}
+T {Two units in series with their gates on filter_gate. Vds
+is near zero and Vsg is the replica's, so the pair acts as
+about 1.6 Gohm at tt and stays bounded at every corner.
+Wells on trip, never on reference, so no well leaks into it} 3040 700 0 0 0.25 0.25 {}
+T {Sixteen units of the filter's width, so both sit in one width
+bin and their current ratio holds over process. The corner then
+follows the sink current. L = 2 keeps Vsg low enough at slow to
+leave the sink 0.13 V} 3400 700 0 0 0.25 0.25 {}
+T {Long copy of an nbias unit, about 8 nA
+(4.8 nA at slow, 13 nA at fast). Sets the corner} 3420 960 0 0 0.25 0.25 {}
+T {rise fires when trip is above reference by more than the
+threshold, fall when it is below. One input unit against two
+gives n Ut ln 2, about 19 mV at every corner. W = 4, L = 2
+inputs and W = 4, L = 8 loads hold the mismatch near 2.5 mV
+sigma, so the threshold never nears the resting difference} 3040 2080 0 0 0.25 0.25 {}
+T {Tails are long copies of an nbias unit, about 8 nA each} 3040 2240 0 0 0.25 0.25 {}
+T {agree is high while both outputs are low. The outputs rest
+near their tails (0.2 V), which standard-Vt gates read as
+low at every corner} 4540 1900 0 0 0.25 0.25 {}
+T {Empties C_timer while trip and reference are
+apart, so the bypass closes until they agree and
+the timer then runs its full 1 to 2 ms} 4960 1560 0 0 0.25 0.25 {}

@@ -1,0 +1,148 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from benches.dips_summary import DipsError, case, load, passes, read_limit, read_run, report, worst
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_log(path, depth=0.5, width=100, count=1, period=50, lead=0, error=0.8, release=1, bias=1, woke=None):
+    lines = ["Circuit: * run at tt, 1.3 v, 27 c", f"depth_v = {depth}", f"width_us = {width}",
+             f"sag_count = {count}", f"period_ms = {period}", f"ena_lead_us = {lead}",
+             "vcm_op_v = 0.51336", "vcm_read            =  5.128e-01"]
+    if woke is not None:
+        lines.append(f"woke = {woke}")
+    lines += [f"bias_back = {bias}", f"release_seen = {release}", f"vcm_error_mv = {error}"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def grid(folder, corners, errors):
+    """One run folder per corner and case, named as signoff sim names them."""
+    for corner in corners:
+        for index, error in enumerate(errors):
+            depth, width = 0.3 + 0.2 * (index % 5), (10, 100, 1000, 10000)[index // 5 % 4]
+            count = 20 if index == 20 else 1
+            lead = 1000 if index == 21 else 0
+            run_log(folder / f"{corner}_case_{index}" / "run.log", depth=round(depth, 1), width=width,
+                    count=count, lead=lead, error=error, woke=1 if lead else None)
+    return folder
+
+
+def test_known_answer_from_a_train_run():
+    figures = read_run(CASES / "dips_train_run.log")
+    assert figures["vcm_error_mv"] == pytest.approx(37.6945)
+    assert (figures["sag_count"], figures["period_ms"], figures["width_us"]) == (20, 50, 5000)
+    assert (figures["release_seen"], figures["bias_back"]) == (0, 1)
+    assert case(figures)[1] == "20 sags to 0.7 V for 5 ms, 50 ms apart, read after the last"
+    assert not passes(figures, 2)
+
+
+def test_case_labels(tmp_path):
+    assert case(read_run(run_log(tmp_path / "a.log", depth=0.3, width=10)))[1] == "dip to 0.3 V for 10 us"
+    wake = read_run(run_log(tmp_path / "b.log", depth=0.7, width=5000, lead=1000, woke=1))
+    assert case(wake)[1] == "sag to 0.7 V for 5 ms, ena rising 1 ms before vdd is back"
+
+
+@pytest.mark.parametrize("changes, result", [
+    ({"error": 1.9}, True),
+    ({"error": 2.1}, False),
+    ({"error": 0.5, "release": 0}, True),
+    ({"error": 2.5, "bias": 0}, False),
+    ({"error": 0.5, "lead": 1000, "woke": 0}, False),
+    ({"error": 0.5, "lead": 1000, "woke": 1}, True),
+])
+def test_pass_is_the_error_against_the_limit(tmp_path, changes, result):
+    assert passes(read_run(run_log(tmp_path / "run.log", **changes)), 2) is result
+
+
+def test_worst_is_the_largest_in_either_order(tmp_path):
+    small = read_run(run_log(tmp_path / "small.log", error=0.4))
+    large = read_run(run_log(tmp_path / "large.log", error=81.3))
+    assert worst([small, large])["vcm_error_mv"] == 81.3
+    assert worst([large, small])["vcm_error_mv"] == 81.3
+    with pytest.raises(DipsError):
+        worst([])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vcm_error_mv = 0.8", "vcm_error_mv = "),
+    ("vcm_error_mv = 0.8", "vcm_error_mv = 0.8.1"),
+    ("vcm_error_mv = 0.8", "vcm_error_mv = nan"),
+    ("vcm_error_mv = 0.8", "a check failed: no vcm_error_mv"),
+    ("release_seen = 1", "release_seen = 2"),
+    ("bias_back = 1", ""),
+    ("depth_v = 0.5", "depth_v = 0.5\ndepth_v = 0.5"),
+    ("ena_lead_us = 0", "ena_lead_us = 1000"),
+])
+def test_garbled_or_short_logs_fail(tmp_path, old, new):
+    path = run_log(tmp_path / "run.log")
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(DipsError):
+        read_run(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(DipsError):
+        read_run(tmp_path / "none.log")
+    (tmp_path / "tt_case").mkdir()
+    with pytest.raises(DipsError):
+        load(tmp_path, corners=("tt",), cases=1)
+
+
+def test_load_checks_corners_and_cases(tmp_path):
+    folder = grid(tmp_path / "runs", ("tt", "fast"), [0.5, 3.0])
+    runs = load(folder, corners=("tt", "fast"), cases=2)
+    assert sorted(run["vcm_error_mv"] for run in runs["fast"]) == [0.5, 3.0]
+    with pytest.raises(DipsError):
+        load(folder, corners=("tt", "fast"), cases=3)
+    with pytest.raises(DipsError):
+        load(folder, corners=("tt", "slow", "fast"), cases=2)
+    with pytest.raises(DipsError):
+        load(folder, corners=("tt",), cases=2)
+    run_log(folder / "fast_case_1" / "run.log", depth=0.9, error=3.0)
+    with pytest.raises(DipsError):
+        load(folder, corners=("tt", "fast"), cases=2)
+
+
+def test_report(tmp_path):
+    runs = {"tt": [read_run(run_log(tmp_path / "a.log", depth=0.3, width=10, error=0.22)),
+                   read_run(run_log(tmp_path / "b.log", depth=0.5, width=10, error=5.08, release=0))]}
+    text = report(runs, 2, "commit abc1234")
+    assert text.splitlines()[0].startswith("<!-- Generated by benches/dips_summary.py")
+    assert "| dip to 0.3 V for 10 us | 0.22 | seen | yes | - | pass |" in text
+    assert "| dip to 0.5 V for 10 us | 5.08 | not seen | yes | - | miss |" in text
+    runs["tt"][0]["release_seen"] = 0
+    assert "| dip to 0.3 V for 10 us | 0.22 | not seen | yes | - | pass |" in report(runs, 2, "commit abc1234")
+    assert "Worst error 5.08 mV (dip to 0.5 V for 10 us); 1 of 2 cases miss." in text
+    assert "commit abc1234" in text
+
+
+def test_limit(tmp_path):
+    assert read_limit(ROOT / "signoff" / "biquad.toml") == 2
+    (tmp_path / "config.toml").write_text('[[spec]]\nname = "other"\nmax = 1\n')
+    with pytest.raises(DipsError):
+        read_limit(tmp_path / "config.toml")
+
+
+def test_command_writes_the_summary(tmp_path):
+    errors = [index / 10 for index in range(22)]
+    grid(tmp_path / "runs" / "spec" / "dip_grid", ("tt", "slow", "fast"), errors)
+    target = tmp_path / "summary.md"
+    result = subprocess.run([sys.executable, "benches/dips_summary.py", str(tmp_path / "runs"), str(target),
+                             "commit abc1234"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert text.count("Worst error 2.10 mV (sag to 0.5 V for 10 us, ena rising 1 ms before vdd is back)") == 3
+    assert text.count("| 20 sags to 0.3 V for 10 us, 50 ms apart, read after the last | 2.00 | seen | yes | - | pass |") == 3
+    assert "1 of 22 cases miss" in text
+
+    (tmp_path / "runs" / "spec" / "dip_grid" / "slow_case_3" / "run.log").write_text("no figures\n")
+    result = subprocess.run([sys.executable, "benches/dips_summary.py", str(tmp_path / "runs"), str(target),
+                             "commit abc1234"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
