@@ -162,7 +162,8 @@ ena is a static CMOS input, active high, at vdd or vss. Low, bias_gen and
 inv_bias stop: nbias, vinv and vcm are held at vss, the conveyor carries no
 current, and the macro draws leakage only. Rising, the bias starts through its
 start-up branch as at power-up, and the vcm reference's filter is bypassed until
-the bias has settled. The trim pins keep their code in both modes.
+the bias has settled. It is bypassed again whenever trip and the filter node
+part, as in a supply dip (see `Supply dips`_). The trim pins keep their code in both modes.
 
 .. list-table::
    :header-rows: 1
@@ -189,6 +190,65 @@ The currents with ena low and the wake times are from the sign-off run
 with ena high is the ``supply`` bench, at tt in the sign-off run and at slow and
 fast in ``make curves``. ``wake`` times the worse of a first rise after
 power-up with ena low and a second rise after ena was low again.
+
+Supply dips
+-----------
+
+The vcm reference is filtered at a few hertz so that trip's noise does not
+reach the analog ground. The filter's resistor is a pair of long PMOS units
+whose gate a replica holds at a fixed Vsg, so its corner stays between 3.3
+and 9.2 Hz over the corners (``vcm_filter_corner``, limit 1.5 to 15 Hz). A
+window detector compares trip with the filter node. Whenever the two part by
+more than about 19 mV (a dip, a sag, a bias that stopped, ena rising inside a
+sag), it shorts the filter and restarts the timer, which opens it again 1 to
+2 ms after they agree. After a dip that fires the detector, vcm is back within
+2 mV of its settled value 3 ms after vdd returns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Disturbance (ena high, 10 us edges)
+     - tt (mV)
+     - slow (mV)
+     - fast (mV)
+   * - 50 us to 0.3 V, 50 us to 0.5 V, 5 ms to 0.7 V and 5 ms to 0.9 V, worst
+       of the four (``dip_recovery``, limit 2 mV)
+     - 0.033
+     - 0.015
+     - 0.088
+   * - to 0.3, 0.5, 0.7 or 0.9 V for 10 us, 100 us, 1 ms or 10 ms, worst of
+       the sixteen
+     - 0.04
+     - 0.01
+     - 0.09
+   * - to 1.1 V for 10 us, 100 us or 1 ms, worst of the three
+     - 0.60
+     - 0.01
+     - 0.49
+   * - to 1.1 V for 10 ms
+     - 4.97, miss
+     - 0.01
+     - 3.74, miss
+   * - 20 sags to 0.7 V for 5 ms, 50 ms apart, read after the last
+     - 0.03
+     - 0.01
+     - 0.07
+   * - a sag to 0.7 V for 5 ms, ena rising 1 ms before vdd returns
+     - 0.04
+     - 0.01
+     - 0.09
+
+The first row is the sign-off run's ``dip`` bench (schematic bias cells,
+nominal sample), whose release rose 0.94 to 1.84 ms after vdd returned. The
+rest are ``make dips`` on commit dd737ce at tt, slow and fast (nominal sample,
+schematic bias cells, 22 cases a corner); the tree's plots had been redrawn by
+``make curves`` beside it, which the dips runs do not read. A dip that parts
+trip and the filter node by less than the detector's threshold does not bypass
+the filter, so its error decays with the filter's own time constant (17 to 50
+ms). A dip to 1.1 V does that at tt and fast, where trip moves only 0.038 and
+0.022 of vdd (an .ac probe deck, see `Limitations`_), and misses 2 mV when it
+lasts 10 ms. At slow trip moves 0.22 of vdd, the detector fires, and the filter
+is bypassed as for a deep dip.
 
 Characteristics
 ---------------
@@ -418,7 +478,7 @@ layout fails lvs.
 Supply current and rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``make curves`` on commit f514a46 (``supply`` and ``psrr`` benches,
+From ``make curves`` on commit dd737ce (``supply`` and ``psrr`` benches,
 nominal sample, extracted core, at the nominal code 27). The rejection is the
 ripple on vdd over the ripple that reaches lp or vcm against ground, and lp
 against vcm as the next stage sees it when it takes its reference from vcm.
@@ -434,30 +494,33 @@ Only the supply current at tt is a row.
      - vdd to lp - vcm, 217 Hz / 1 kHz (dB)
    * - tt
      - 32.0
-     - 49.7 / 37.1
-     - 52.8 / 40.3
+     - 52.1 / 37.2
+     - 56.4 / 40.4
      - 60.2 / 47.0
    * - slow
      - 22.7
-     - 46.0 / 34.1
-     - 50.2 / 37.5
-     - 47.9 / 43.6
+     - 51.7 / 34.4
+     - 56.5 / 37.9
+     - 47.8 / 43.6
    * - fast
      - 43.9
-     - 53.2 / 39.7
-     - 56.7 / 43.2
-     - 62.2 / 49.2
+     - 55.0 / 39.8
+     - 59.2 / 43.3
+     - 62.3 / 49.2
 
-The filtered vcm reference no longer follows vdd above about 1 Hz, so the
-rejection at lp and vcm rose from 13 to 33 dB in the first release to 34 to 57
-dB. Most of what reaches lp also reaches vcm, so a stage that takes vcm as its
+The filtered vcm reference does not follow vdd above its 3 to 9 Hz corner, so the
+rejection at lp and vcm rose from 13 to 33 dB in the first release to 34 to 59
+dB. At 217 Hz it is 2 to 6 dB higher than on the second release's circuit
+(49.7, 46.0 and 53.2 dB at lp, ``make curves`` on commit f514a46). The new
+filter's wells and the bypass's sit on trip instead of the node; which change
+gave the rise was not isolated. Most of what reaches lp also reaches vcm, so a stage that takes vcm as its
 reference sees 44 to 62 dB.
 
 Curves
 ~~~~~~
 
 The plots are drawn by the scripts in ``doc/`` from ``make curves`` on commit
-f514a46 (nominal sample, extracted core), except the mismatch spread, which
+dd737ce (nominal sample, extracted core), except the mismatch spread, which
 comes from the sign-off run's ``values.csv``.
 
 Trimmed response at each corner, trimmed at 27 C and 1.3 V and shown at the
@@ -471,7 +534,7 @@ output conductance (33 to 45 nS) copies vin into Z:
 
 .. image:: bp_response_corners.png
 
-Output noise density at lp at the trimmed code (34.2, 32.7 and 36.3 uVrms from
+Output noise density at lp at the trimmed code (34.3, 32.7 and 36.4 uVrms from
 100 Hz to 8 kHz at tt, slow and fast):
 
 .. image:: noise_density.png
@@ -487,6 +550,15 @@ Fitted f0 against the trim code at 27 C. The codes that land within 7840 to
 8160 Hz are 23 to 27 at tt, 0 to 3 at slow and 58 to 63 at fast:
 
 .. image:: f0_code.png
+
+Average supply current over 1 ms against the output amplitude at lp, a 1 kHz
+tone at the nominal code after it has settled, at each corner's own supply and
+temperature (``idd_amplitude``; the 400 mVpp point is the stretch row
+idd_signal). The error amplifier is class AB and draws the whole excess through
+its vinv rail (100 to 101 % of it, ``idd_signal``); the peak at 400 mVpp is
+58.6, 44.6 and 68.1 uA at tt, slow and fast:
+
+.. image:: idd_amplitude.png
 
 Gain at 1 kHz and THD of each mismatch sample at the trimmed code against their
 limits:
@@ -730,11 +802,27 @@ Limitations
   specification sets at tt.
 - The dynamic range on the model is 71.86 dB at fast against the 72 dB stretch
   row, and the model's noise is up to 0.88 % under the transistors'.
-- The vcm reference's filter node sits behind 5 Gohm or more. The n-well's
-  leakage there is not in the models and could move vcm by about 1 mV, by
-  estimate.
-- bp's response is not drawn as a curve yet, and the trim records and the
-  plots of ``make curves`` not named in a run above come from the runs that
-  their captions name.
+- The vcm reference's filter node sits behind the filter's resistance, 1.0 to
+  2.1 Gohm over the corners (1 / (2 pi fc C) from the measured corners and the
+  capacitor, about 20 pF, scaled at each corner as the bank's unit). Leakage there is not in the models.
+  The filter units and the bypass have their wells on trip, so no junction on
+  the node is biased. 0.2 pA at 70 C, by arithmetic from the kit's junction
+  parameters, would move vcm by 0.2 mV behind fast's 1.0 Gohm, 0.43 mV even
+  behind slow's 2.1 Gohm, and 1.06 mV at the row's 1.5 Hz bound with 20 pF.
+  This was not simulated.
+- A dip that parts trip and the filter node by less than the detector's
+  threshold (about 19 mV, 14 to 25 mV over twelve mismatch samples) is not
+  bypassed and recovers with the filter's own time constant, 17 to 50 ms.
+  ``make dips`` finds this at 1.1 V for 10 ms at tt and fast (see `Supply
+  dips`_).
+- At slow 0.22 of vdd's ripple reaches trip (0.038 at tt, 0.022 at fast; an
+  .ac probe deck on the bias cells, not kept). By arithmetic, a ripple above
+  about 86 mV peak (64 to 113 mV over the threshold's spread) parts trip and
+  the node and bypasses the filter while it lasts, and vcm then follows trip.
+  This was not simulated as a transient.
+- The error amplifier is class AB: with 400 mVpp at lp at 1 kHz the supply
+  current rises to 41.65, 30.95 and 52.35 uA at tt, slow and fast (stretch row
+  idd_signal, 40 uA, unmet at tt and fast; see `Supply current and
+  rejection`_).
 - The model treats its noise sources as uncorrelated, and reads the core with Y
   and Z at the vcm level, so it holds for small signals only.

@@ -1014,7 +1014,8 @@ Failures met on the way:
 Reference pulled off by gmin
    ngspice's gmin across the junctions on the 5 Gohm filter node pulled the
    reference to 0.29 V in the operating point. The pseudo-resistor and its
-   bypass are PMOS with their body on that node.
+   bypass became PMOS with their body on that node; in the third release
+   their bodies sit on trip (below).
 
 Buffer offset from unequal drain voltages
    Load devices at W/L of 0.2 gave vcm an offset of 3.2 mV. Their current
@@ -1025,10 +1026,11 @@ vcm margin at slow with current pushed in
    zero resistor went from 100 to about 190 kohm.
 
 Not simulated: the n-well's leakage on the filter node, which the models leave
-out. By estimate it could move the reference by about 1 mV at tt. vcm no
-longer follows vdd below about 1 Hz, so the supply rejection at lp and vcm
-rose (``psrr`` at tt, 217 Hz: vcm 52.8 dB and lp 49.7 dB, against 28.2 dB
-each before).
+out. By estimate it could move the reference by about 1 mV at tt. The third
+release bounds the filter and takes the wells off the node (vcm filter across
+dips, supply and temperature, below). vcm no longer followed vdd above about 1
+Hz, so the supply rejection at lp and vcm rose (``psrr`` at tt, 217 Hz: vcm
+52.8 dB and lp 49.7 dB, against 28.2 dB each before).
 
 Records and benches
 ~~~~~~~~~~~~~~~~~~~
@@ -1047,6 +1049,118 @@ Noise shares on the transistors
    prints the resistors' shares by block and gives the rest by difference
    (32.7 of 34.2 uV at tt). The model bench splits the rest between the
    error amplifier, the Z current and vcm.
+
+vcm filter across dips, supply and temperature
+----------------------------------------------
+
+The second release's filter put a diode-connected PMOS between trip and the
+filter node. It empties the node quickly when trip falls and refills it only
+through its zero-bias current, so the node held whatever it last sampled. The
+``dip`` deck, run on that circuit (commit 0defd61, schematic bias cells),
+printed no figure at any corner: the release never fell in the sags, or rose
+with vdd's edge, and vcm sat up to 8.2 mV low at tt, 0.29 mV at slow and 83.8
+mV at fast 3 ms after vdd was back. ``make dips`` on the same circuit missed 4,
+1 and 7 of 22 cases at tt, slow and fast, the worst 37.7 mV at tt (the train of
+sags) and 83.1 mV at fast (10 ms at 0.7 V).
+
+Bounded pseudo-resistor
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter is now two PMOS units (W = 0.42, L = 20 um) in series from trip to
+the filter node, gates on ``filter_gate`` and wells on trip. A replica of
+sixteen units (W = 0.42, L = 2 um), diode-connected from trip, carries a long
+copy of an nbias unit (about 8 nA at tt) and so sets ``filter_gate`` one
+replica Vsg under trip. With Vds near zero each filter unit conducts like a
+resistor of Ut over its weak-inversion current at that Vsg, which is a fixed
+fraction of the replica's, so the corner follows the sink current. The corner
+from trip to vcm is 3.27, 5.00 and 9.18 Hz at slow, tt and fast (``vcmfilter``,
+sign-off run), inside 1.5 to 15 Hz at every corner.
+
+Replica of another width
+   The first replica was one W = 10, L = 1 um device against a W = 0.42, L =
+   20 um filter unit. Its corner was 6.7 Hz at tt but 2.3 Hz at slow and 21 Hz
+   at fast (prototype deck, not kept). The sink current moves 2.7 times over
+   the corners, and the rest came from the ratio of the two geometries, which
+   the kit's width bins set differently at ss and ff. With W = 0.42 units on
+   both sides the ratio held within 1.25 times over the corners (replica of
+   eight W = 0.42, L = 1 units: 5.6, 7.8 and 16 Hz), and the corner spread
+   followed the sink current alone. The kept replica uses L = 2 units, which
+   give less mismatch and leave the sink 0.13 V of headroom at slow, and two
+   filter units in series place the corners near the middle of the window
+   (prototype sweep, not kept: 3.3, 5.0 and 9.3 Hz).
+
+Parting detector
+~~~~~~~~~~~~~~~~
+
+Two comparators watch trip and the filter node. Each has a pair of one input
+unit against two (W = 4, L = 2 um) on an 8 nA tail, so it flips at n Ut ln 2,
+about 19 mV at every corner: ``rise`` when trip is above the node, ``fall``
+when it is below. Their outputs rest at the tail voltage (about 0.2 V), which a
+standard-Vt NOR reads as low. While either fires, ``parted`` empties the timer,
+the release falls and the bypass closes. The bypass then pulls the node onto
+trip, the comparators agree, and the timer runs its full 1 to 2 ms before it
+releases the filter again. A deep dip stops the bias, and as it restarts trip
+climbs from below while the node still holds, so ``fall`` fires then.
+
+Over twelve mismatch samples at tt the thresholds lay between 14 and 25 mV
+(the comparators alone on a swept input, prototype deck, not kept), so the
+resting difference of trip and the node, well under 1 mV, never trips them.
+A parting under the threshold is not caught. It decays with the filter's own
+time constant (17 to 50 ms), which is what ``make dips`` shows at 1.1 V for 10
+ms at tt and fast, below.
+
+Release seen too early
+   The first version of the ``dip`` deck accepted any rise of the release
+   after vdd was back. On the second release's circuit a 0.3 V dip passed
+   that check at tt and fast, because the timer had been emptied only in part
+   and rose 42 and 208 us after vdd was back. The deck now requires the rise
+   at least 0.5 ms after vdd is back, since the timer takes 1 to 2 ms from
+   empty, and ``make dips`` counts the release as seen by the same rule.
+
+Figure printed by a failed check
+   ``vcmfilter`` first measured into a variable named like its figure, and
+   ngspice's meas prints its result on its own, so the corner reached the
+   sign-off command even when the deck's checks had refused it. The meas now
+   writes to ``corner`` and the deck echoes ``corner_hz`` only once every
+   check holds.
+
+Results
+~~~~~~~
+
+``dip_recovery`` is 0.033, 0.015 and 0.088 mV at tt, slow and fast (``dip``,
+sign-off run), with the release rising 1.48 to 1.49 ms, 1.82 to 1.84 ms and
+0.94 to 0.95 ms after vdd is back. ``make dips`` on commit dd737ce (22 cases a
+corner, nominal sample, with only the tree's plots redrawn beside it) found one
+miss at tt, 4.97 mV, none at slow (worst 0.01 mV) and one at fast, 3.74 mV,
+both misses a dip to 1.1 V for 10 ms. Every other case stays at or under 0.60
+mV, the train of sags at 0.03, 0.01 and 0.07 mV, and ena rising inside a sag at
+0.04, 0.01 and 0.09 mV. At 1.1 V the parting stays under the detector's
+threshold at tt and fast, so the filter is not bypassed, and the node recovers
+only with its own time constant. Those cases are recorded as misses and not
+fixed: a lower threshold would sit within the comparators' mismatch.
+
+``wake``, ``startup``, ``idd_off``, ``vcmloop``, ``vinvloop``, ``vcmnoise`` and
+the noise rows were run again on the repaired cells and stay met (sign-off
+run). vcm's own noise at the pin rose from 6.80, 7.01 and 6.99 uV to 7.11, 7.17
+and 7.47 uV at tt, slow and fast (``vcmnoise``), because the filter's corner
+moved from well under 1 Hz to 3 to 9 Hz. vcm's share of lp's noise is 6.96,
+7.12 and 7.15 uV at tt, slow and fast (model bench), under the 8 uV that the
+dynamic range allows it. At tt the shares before (sign-off run on commit
+f514a46) and after are: Z current 28.6 and 28.6, core 14.0 and 14.1, Rx1 9.0
+and 9.0, vcm 6.8 and 7.0, Rz 4.4 and 4.4, source 1.1 and 1.1 uV, in all 34.0
+and 34.1 uV on the model and 34.2 and 34.3 uV on the transistors.
+
+Current under signal
+~~~~~~~~~~~~~~~~~~~~
+
+The error amplifier is class AB, so the supply current grows with the tone.
+``idd_signal`` averages the supply current over 1 ms with 400 mVpp at lp at 1
+kHz, after the tone has settled, and reads the vinv rail beside it. It gives
+41.65, 30.95 and 52.35 uA at tt, slow and fast against the 40 uA stretch limit,
+and the vinv rail carries 100 to 101 % of the excess over idle. A split of that
+rail at every corner (a run with the schematic core, not kept) showed the X
+stage's driver and the rail replica flat under the tone, so the excess is the
+error amplifier's. The row stays unmet at tt and fast and gates nothing.
 
 Known limitations
 -----------------

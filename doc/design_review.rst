@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan, "surdo-biquad architecture", was reviewed four times: before the
-first circuit, during it, on its conveyor once it had been measured, and for
-the band-pass output, the enable and the drawn macro. Each
+The plan, "surdo-biquad architecture", was reviewed five times: before the
+first circuit, during it, on its conveyor once it had been measured, for
+the band-pass output, the enable and the drawn macro, and for the vcm filter
+across dips, supply and temperature with the drawing in steps. Each
 pass worked concrete cases through it by reading and arithmetic, and each
 finding below was then taken to the shortest simulation that shows it. The
 severity says what the case would have broken. The result column gives the
@@ -372,3 +373,117 @@ which is not built yet and stays listed in ``signoff/pending``.
        ``signoff/biquad.toml`` read.
      - Not built: the macro is not drawn yet (``signoff/pending``,
        ``macro_layout``).
+
+The vcm filter across dips, the current under signal, and the drawing in steps
+------------------------------------------------------------------------------
+
+The second release's circuit was run through supply dips, short ena pulses, a
+full-scale tone and a DC sweep of vdd (extracted core, schematic bias cells,
+banks and resistors, nominal sample), and the amended plan was read against
+those runs. R30 to R35 are built and covered here. R36 to R38 belong to the
+drawn passive leaves and bias cells, which are not built yet and stay listed in
+``signoff/pending``. "Sign-off run" is ``signoff run`` of both configurations
+named in the datasheet's Characteristics, whose circuits and benches are
+those of commit dd737ce; ``make dips`` ran on that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its present result
+   * - R30
+     - The filter's diode-connected PMOS empties the node when trip falls and
+       refills it only through its zero-bias current, so a 50 us dip of vdd to
+       0.5 V left vcm 79 mV low at fast and 5.1 mV low at tt, with no
+       recovery in sight.
+     - vcm outside the +/- 50 mV window of the THD rows
+     - A window detector in inv_bias compares trip and the filter node and
+       empties the timer while they are more than about 19 mV apart, so the
+       bypass closes until they agree and the timer then releases it.
+     - Own row ``dip_recovery``: 0.088 mV at worst, at fast (0.033 at tt,
+       0.015 at slow; sign-off run). Met. On the
+       second release's circuit the same deck printed no figure at any
+       corner and read up to 83.8 mV at fast.
+   * - R31
+     - The class-AB error amplifier draws more as the signal grows: 32.0 uA
+       idle and 41.7 uA with 400 mVpp out at 1 kHz at tt.
+     - budget of the user's cell
+     - The locked row stays at idle. An own stretch row and a curve give the
+       current under signal.
+     - Stretch row ``idd_signal``: 41.65, 30.95 and 52.35 uA at tt, slow
+       and fast (sign-off run), unmet at tt and fast. The excess is drawn through the vinv rail, that is by the error
+       amplifier (``idd_signal`` prints the rail's share). The curve against
+       amplitude is in the datasheet.
+   * - R32
+     - A sag that keeps the bias running still pulls trip down and the node
+       with it, and a reset tied to the start-up branch would not see it.
+     - vcm after sags, trains of sags, ena inside a sag
+     - The detector watches trip and the node themselves, not the bias, so
+       any parting closes the bypass.
+     - ``dip_recovery`` holds two 5 ms sags (0.7 and 0.9 V). ``make dips``:
+       1 of 22 cases misses at tt (4.97 mV) and at fast (3.74 mV),
+       both a dip to 1.1 V for 10 ms, which parts trip and the node by less
+       than the detector's threshold; none at slow. The trains and ena
+       inside a sag pass at every corner (0.09 mV at worst). Met on the
+       row; the shallow long dip is listed in ``signoff/pending``
+       (``dips_shallow``).
+   * - R33
+     - An unbounded resistance holds the trip level of the moment of release
+       while trip moves 22 mV at slow from 1.2 to 1.4 V.
+     - vcm drift with supply and temperature
+     - The pseudo-resistor is two long PMOS units whose Vsg is held by a
+       replica of sixteen units of the same width, fed from nbias, so its
+       conductance follows that current and stays bounded.
+     - Own row ``vcm_filter_corner``: 3.27, 5.00 and 9.18 Hz at slow, tt
+       and fast (sign-off run). Met.
+   * - R34
+     - Leakage on the filter node is outside the models, and gmin masks a
+       node held by a few pS.
+     - vcm offset at 70 C
+     - The filter units' and the bypass's wells sit on trip, so no junction
+       on the node is biased. The corner is measured with gmin at 1e-15.
+       The bounded resistance (1.0 to 2.1 Gohm over the corners) turns the
+       plan's 0.2 pA at 70 C into 0.2 mV at fast, and 1.06 mV at the
+       row's 1.5 Hz bound with 20 pF.
+     - ``vcm_filter_corner`` (gmin at 1e-15). The leakage itself is an
+       estimate, not a simulation, and the well layout waits for the drawn
+       bias cells.
+   * - R35
+     - A bypass that never opens reads 0 mV, a reading against vcm before
+       the dip cancels the switch's injection, and a late release passes
+       while still bypassed.
+     - a broken filter passing dip_recovery
+     - The deck reads vcm against its operating point at that supply and
+       prints no figure unless the bias is back within 2 %, the release fell
+       during the disturbance and rose at least 0.5 ms after vdd was back
+       (the timer runs 1 to 2 ms from empty), and it is high at the reading.
+     - On the second release's circuit the deck prints no figure at any
+       corner (release never fell, or rose with vdd's edge). On the present
+       one it prints 0.033, 0.015 and 0.088 mV at tt, slow and fast.
+   * - R36
+     - The kit's models are binned by width and Netgen merges parallel
+       devices, so a row of units drawn for one device matches in LVS while
+       its current differs.
+     - bias currents of the drawn cells
+     - Devices that will be drawn as units are entered as unit instances
+       before drawing.
+     - Not built: the bias cells and the bank are not drawn yet
+       (``signoff/pending``, ``bias_layout`` and ``trim_bank_layout``). The
+       new filter and detector devices are entered as units already.
+   * - R37
+     - The skipped-segment fault patches resistor subcircuits that a drawn
+       filter_res would replace.
+     - the q fault reaching no bench
+     - The fault moves to the layout script of filter_res.
+     - Not built (``signoff/pending``, ``filter_res``).
+   * - R38
+     - Both banks put their metal3 plate on lp; the plan's wish for vss in
+       C1 would put C1's switches on lp.
+     - f0 on the drawn banks
+     - No metal3 plate sits on Z; C1's plates load lp and count in the fixed
+       part.
+     - Not built (``signoff/pending``, ``trim_bank_layout``).

@@ -57,9 +57,15 @@ therefore do not apply, and the project has none.
 With ena high the macro filters. With ena low bias_gen and inv_bias stop,
 nbias, vinv and vcm are held at vss, the conveyor carries nothing and the
 macro draws leakage only (24 nA at most, at fast with every trim bit high).
-When ena rises the bias starts as at power-up and settles within 53 us. The
+When ena rises the bias starts as at power-up and settles within 55 us. The
 trim pins keep their code in both modes, so no new trim is needed after a
 wake.
+
+vcm comes from the inverters' trip level through a filter with a corner of 3
+to 9 Hz, a bounded pseudo-resistor of long PMOS units. A window detector
+shorts the filter whenever trip and the filter node part by more than about
+19 mV, as in a supply dip or sag, and the timer opens it again once they
+agree, so vcm is back within 2 mV 3 ms after the supply returns.
 
 ## Results
 
@@ -106,6 +112,9 @@ way. Open rows are listed with their reasons in `signoff/pending`.
 | Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.066 to 0.177 % | met, model and extracted |
 | Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 8002.2 to 8024.6 Hz | met, model and extracted |
 | Model against transistors on bp gain at f0 (own row) | 0.3 dB at most | 0.021 to 0.025 dB | met, model and extracted |
+| Corner of the vcm filter, trip to vcm, gmin 1e-15 (own row) | 1.5 to 15 Hz | 3.27 to 9.18 Hz | met, schematic bias cells |
+| vcm error 3 ms after four dips and sags of vdd (own row) | 2 mV at most | 0.015 to 0.088 mV | met, schematic bias cells |
+| Supply current with 400 mVpp at lp at 1 kHz (own stretch row) | 40 uA at most | 30.95 to 52.35 uA | unmet at tt and fast, stretch, extracted |
 | Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 71.86 to 72.80 dB | unmet at fast (71.86 dB), met at tt and slow, stretch, model |
 
 The X loop at slow, the worst of Y at vcm and vcm +/- 0.25 V, reaches 47.6 to
@@ -155,8 +164,9 @@ other end), outside CI; `doc/design_notes.rst` records its results.
 `make curves` runs the benches behind the datasheet's curves at tt, slow and
 fast on the nominal sample, outside CI: the supply current and rejection
 (`psrr`, from vdd to lp, to vcm and to lp - vcm), the trimmed response, the
-output noise density, THD at lp from 250 Hz to 8 kHz, THD at bp at f0 and f0
-at every trim code (`benches/curves.toml`). It prints their figures
+output noise density, THD at lp from 250 Hz to 8 kHz, THD at bp at f0, f0
+at every trim code, and the supply current against the output amplitude from
+0 to 400 mVpp at 1 kHz (`benches/curves.toml`). It prints their figures
 to `build/curves/figures.md` and redraws the plots in the table below. The last
 one reads the mismatch samples of a sign-off run,
 `build/signoff/biquad/spec/values.csv` unless `SIGNOFF_VALUES` names another,
@@ -165,10 +175,19 @@ and fails when that file lacks a row.
 | Plot | Contents |
 |---|---|
 | `doc/response_corners.png` | trimmed response, with the code, f0 and Q at each corner |
+| `doc/bp_response_corners.png` | band-pass response at bp at each corner, at the trimmed code |
 | `doc/noise_density.png` | output noise density at the trimmed code, 100 Hz to 8 kHz |
 | `doc/thd_frequency.png` | THD for 400 mVpp at lp against the tone frequency, and at bp at f0 |
 | `doc/f0_code.png` | fitted f0 against the trim code at 27 C, with the 7840 to 8160 Hz band |
+| `doc/idd_amplitude.png` | average supply current against the output amplitude at 1 kHz |
 | `doc/mismatch_spread.png` | gain at 1 kHz and THD of each mismatch sample against their limits |
+
+`make dips` runs the vcm reference through a grid of supply dips at tt, slow
+and fast on the nominal sample, outside CI: depths of 0.3 to 1.1 V for 10 us,
+100 us, 1 ms and 10 ms, a train of 20 sags to 0.7 V, and ena rising inside a
+sag (`benches/dips.toml`). It writes each case's vcm error 3 ms after vdd
+returns, and whether the release and the bias came back, to
+`build/dips/summary.md`; the datasheet gives the figures.
 
 `make trim-records` runs the trim on the model over 200 mismatch samples at
 each corner, with each sample's model built from its own block runs, and the
