@@ -146,6 +146,10 @@ current gain weighs three times as much on bp as on Q. The present core copies
 X to Z with -Iz/Ix of 1.025 to 1.053 (own row current_gain, open), which puts
 bp 0.82 to 0.98 dB high at f0 over the corners (sign-off run, extracted core).
 
+Under mismatch the samples spread by about +/-0.95 dB around that, -0.09 to
++1.80 dB over eight a corner (own row bp_gain_f0_mismatch, out of reach; see
+`Limitations`_).
+
 bp is unbuffered. Its load adds to the capacitance on Z and lowers f0 and bp's
 gain at f0 by Cz/C, so it must be one stated gate of about 0.2 pF, in place
 during the trim; the trim then removes its f0 shift. Its DC level is vcm plus
@@ -175,14 +179,14 @@ part, as in a supply dip (see `Supply dips`_). The trim pins keep their code in 
    * - Supply current with ena high (uA)
      - 32.0
      - 22.7
-     - 44.0
+     - 43.9
    * - Supply current with ena low, code 63 (nA)
-     - 0.34
-     - 0.13
+     - 1.78
+     - 0.39
      - 24.2
    * - Wake: ena at vdd/2 to bias and vcm within 2 % (us)
-     - 32.7
-     - 53.1
+     - 32.8
+     - 54.9
      - 18.3
 
 The currents with ena low and the wake times are from the sign-off run
@@ -257,7 +261,8 @@ Every row of the specification and every own row of the project is listed with
 its limit, its worst figure and where that figure was found. "Sign-off run"
 is ``signoff run signoff/biquad.toml`` and ``signoff run
 signoff/ccii_core.toml`` as ``.ci/run`` ran them on a clean clone of commit
-f514a46, with an empty HOME. "Extracted" means that the conveyor core is simulated from
+3f7025a, with an empty HOME, whose circuits and benches are those of the present
+commit. "Extracted" means that the conveyor core is simulated from
 its extraction and every other cell from its schematic. sign-off's own table
 labels these runs "schematic" because three of the four cells are schematics.
 
@@ -273,20 +278,20 @@ labels these runs "schematic" because three of the four cells are schematics.
      - Run
    * - f0_trimmed: f0 after trim at 1.2 and 1.4 V, 27 C, 8 samples
      - 7840 to 8160 Hz
-     - 7945.7 Hz (7945.7 to 8040.7)
+     - 7951.0 Hz (7951.0 to 8028.2)
      - slow, 1.2 V, sample 2
      - extracted
      - sign-off run
    * - f0_temp: f0 at 0 and 70 C, code held, 8 samples
      - 7360 to 8640 Hz
-     - 7758.3 Hz (7758.3 to 8151.6)
-     - slow, 70 C, sample 2
+     - 7761.3 Hz (7761.3 to 8150.4)
+     - tt, 70 C, sample 6
      - extracted
      - sign-off run
    * - q: Q at the trimmed code, 8 samples
      - 0.639 to 0.781
-     - 0.7657 (0.7154 to 0.7657)
-     - slow, sample 1
+     - 0.7783 (0.7132 to 0.7783)
+     - slow, sample 3
      - extracted
      - sign-off run
    * - gain_1k: gain at 1 kHz at the trimmed code
@@ -303,25 +308,25 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - noise: output noise at lp, 100 Hz to 8 kHz
      - 60 uVrms at most
-     - 36.3 uVrms (32.7 to 36.3)
+     - 36.4 uVrms (32.7 to 36.4)
      - fast
      - extracted
      - sign-off run
    * - pm: X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples
      - 50 degrees at least
-     - 59.3 degrees (59.3 to 84.8)
+     - 58.6 degrees (58.6 to 85.4)
      - fast, sample 2
      - extracted
      - sign-off run
    * - pm_core: the same on the drawn core alone
      - 50 degrees at least
-     - 59.3 degrees (59.3 to 84.8)
+     - 58.6 degrees (58.6 to 85.4)
      - fast, sample 2
      - extracted
      - sign-off run (ccii_core)
    * - idd: supply current, idle, ena high
      - 40 uA at most, tt
-     - 32.0 uA
+     - 32.05 uA
      - tt
      - extracted
      - sign-off run
@@ -351,25 +356,25 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - startup: from vdd at 95 %, ramps of 1 us and 1 ms
      - 200 us at most
-     - 30.5 us (0 to 30.5)
+     - 32.7 us (0 to 32.7)
      - slow, 1 us ramp
      - extracted
      - sign-off run
    * - model_f0: model against transistors on f0
      - 2 % at most
-     - 0.177 % (0.066 to 0.177)
+     - 0.178 % (0.065 to 0.178)
      - slow
      - model and extracted
      - sign-off run
    * - model_trim: the model's code on the transistors at 27 C
      - 7840 to 8160 Hz
-     - 8024.6 Hz (8002.2 to 8024.6)
+     - 8024.4 Hz (8002.1 to 8024.4)
      - slow
      - model and extracted
      - sign-off run
    * - dynamic_range: 400 mVpp over the model's noise (stretch)
      - 72 dB at least
-     - 71.86 dB (71.86 to 72.80), unmet at fast
+     - 71.84 dB (71.84 to 72.79), unmet at fast
      - fast
      - model
      - sign-off run
@@ -381,7 +386,7 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - startup_vcm (own): vcm after start-up
      - 0.40 to 0.65 V
-     - 0.489 V (0.489 to 0.519)
+     - 0.488 V (0.488 to 0.519)
      - fast, 1 us ramp
      - extracted
      - sign-off run
@@ -393,26 +398,26 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - vinv_pm (own): vinv rail follower, 4 samples
      - 50 degrees at least
-     - 77.2 degrees
-     - fast, sample 4
+     - 76.6 degrees
+     - tt, sample 1
      - extracted
      - sign-off run
    * - f0_trimmed_unloaded (own): trimmed and used with no load on lp
      - 7840 to 8160 Hz
-     - 7955.8 Hz (7955.8 to 8013.8)
+     - 7955.6 Hz (7955.6 to 8013.9)
      - slow, 1.2 V
      - extracted
      - sign-off run
    * - gain_1k_mismatch (own): gain at 1 kHz, 8 samples
      - -0.3 to 0.3 dB
-     - -0.53 dB (-0.53 to +0.33), open, out of reach
-     - slow, sample 2
+     - +0.49 dB (-0.33 to +0.49), open, out of reach
+     - slow, sample 6
      - extracted
      - sign-off run
    * - thd_mismatch (own): THD at 1 kHz, 4 samples
      - -54 dB at most
-     - -41.7 dB (-53.0 to -41.7), open, out of reach
-     - slow, sample 2
+     - -44.0 dB (-54.2 to -44.0), open, out of reach
+     - slow, sample 4
      - extracted
      - sign-off run
    * - thd_4k (own, stretch): 400 mVpp out at 4 kHz
@@ -429,8 +434,8 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - bp_gain_f0_mismatch (own): the same, 8 samples
      - -1 to +1 dB
-     - 0.94 dB (0.26 to 0.94)
-     - fast, sample 8
+     - +1.80 dB (-0.09 to +1.80), open, out of reach
+     - slow, sample 6
      - extracted
      - sign-off run
    * - bp_noise (own): output noise at bp, 100 Hz to 8 kHz
@@ -453,13 +458,13 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - idd_off (own): supply current with ena low, code 63
      - 100 nA at most
-     - 24.2 nA (0.13 to 24.2)
+     - 24.2 nA (0.39 to 24.2)
      - fast
      - extracted
      - sign-off run
    * - wake (own): from ena rising to settled bias and vcm
      - 200 us at most
-     - 53.1 us (18.3 to 53.1)
+     - 54.9 us (18.3 to 54.9)
      - slow
      - extracted
      - sign-off run
@@ -468,6 +473,24 @@ labels these runs "schematic" because three of the four cells are schematics.
      - 0.025 dB (0.021 to 0.025)
      - fast
      - model and extracted
+     - sign-off run
+   * - vcm_filter_corner (own): corner from trip to vcm, gmin 1e-15
+     - 1.5 to 15 Hz
+     - 3.27 Hz (3.27 to 9.18)
+     - slow
+     - schematic bias cells
+     - sign-off run
+   * - dip_recovery (own): vcm 3 ms after four dips and sags
+     - 2 mV at most
+     - 0.088 mV (0.015 to 0.088)
+     - fast
+     - schematic bias cells
+     - sign-off run
+   * - idd_signal (own, stretch): supply current, 400 mVpp at lp at 1 kHz
+     - 40 uA at most
+     - 52.35 uA (30.95 to 52.35), unmet at tt and fast
+     - fast
+     - extracted
      - sign-off run
 
 The planted faults of the sign-off run are caught: the crossed Z mirror (a CCII+)
@@ -609,9 +632,9 @@ temperature (sign-off run):
      - 0.9944, 363 kHz
      - 1.0173, 451 kHz
    * - rx, lx
-     - 3.99 kohm, 0.697 H
-     - 7.14 kohm, 1.465 H
-     - 2.91 kohm, 0.399 H
+     - 4.00 kohm, 0.699 H
+     - 7.15 kohm, 1.468 H
+     - 2.92 kohm, 0.400 H
    * - gx, Cx
      - 39.9 nS, 0.277 pF
      - 33.0 nS, 0.269 pF
@@ -621,17 +644,17 @@ temperature (sign-off run):
      - 39.3 Mohm, 0.054 pF
      - 30.8 Mohm, 0.054 pF
    * - EA input noise, white and corner
-     - 64.0 nV/rtHz, 9.6 kHz
-     - 81.2 nV/rtHz, 6.3 kHz
-     - 55.4 nV/rtHz, 14.3 kHz
+     - 64.2 nV/rtHz, 9.6 kHz
+     - 81.4 nV/rtHz, 6.3 kHz
+     - 55.6 nV/rtHz, 14.2 kHz
    * - Z current noise, white and corner
      - 0.70 pA/rtHz, 151 Hz
      - 0.57 pA/rtHz, 131 Hz
      - 0.84 pA/rtHz, 163 Hz
    * - vcm noise, white and corner
-     - 67.3 nV/rtHz, 533 Hz
-     - 70.1 nV/rtHz, 486 Hz
-     - 60.8 nV/rtHz, 1.13 kHz
+     - 61.8 nV/rtHz, 1.13 kHz
+     - 66.9 nV/rtHz, 780 Hz
+     - 55.6 nV/rtHz, 2.02 kHz
    * - Rx1, Rz
      - 702 kohm, 1.405 Mohm
      - 783 kohm, 1.566 Mohm
@@ -658,32 +681,32 @@ at each corner's own supply and temperature (sign-off run):
    * - tt
      - 25
      - 7994 / 8002
-     - 0.7319 / 0.7334
+     - 0.7319 / 0.7335
      - 0.022 / 0.015
-     - 0.855 / 0.876
-     - 34.05 / 34.22
+     - 0.855 / 0.877
+     - 34.10 / 34.30
      - 0.106 %
    * - slow
      - 1
      - 8091 / 8103
-     - 0.7501 / 0.7533
+     - 0.7502 / 0.7534
      - 0.034 / 0.020
-     - 0.800 / 0.821
-     - 32.39 / 32.68
-     - 0.177 %
+     - 0.801 / 0.822
+     - 32.42 / 32.73
+     - 0.178 %
    * - fast
      - 60
      - 7806 / 7809
-     - 0.7283 / 0.7295
+     - 0.7284 / 0.7295
      - 0.015 / 0.010
-     - 0.950 / 0.975
-     - 36.10 / 36.25
-     - 0.066 %
+     - 0.951 / 0.976
+     - 36.18 / 36.37
+     - 0.065 %
 
-The model's noise is 0.51, 0.88 and 0.43 % under the transistors' at tt, slow
-and fast, so at tt and slow it misses the 0.5 % that the dynamic range asks of
-it (own item model_noise_agreement). Its dynamic range is 72.37, 72.80 and
-71.86 dB at tt, slow and fast, against the 72 dB stretch row, which needs 35.5
+The model's noise is 0.57, 0.93 and 0.52 % under the transistors' at tt, slow
+and fast, so it misses the 0.5 % that the dynamic range asks of it at every
+corner (own item model_noise_agreement). Its dynamic range is 72.35, 72.79 and
+71.84 dB at tt, slow and fast, against the 72 dB stretch row, which needs 35.5
 uVrms. The noise shares at lp, each integrated from 100 Hz to 8 kHz (model
 bench, sign-off run):
 
@@ -695,21 +718,21 @@ bench, sign-off run):
      - slow
      - fast
    * - Z current
-     - 28.56
+     - 28.57
      - 25.85
      - 30.79
    * - Core, input-referred (EA, X stage and bias)
-     - 14.02
-     - 15.07
-     - 14.38
+     - 14.05
+     - 15.10
+     - 14.43
    * - Rx1
      - 8.98
      - 9.15
      - 8.95
    * - vcm
-     - 6.76
-     - 7.02
-     - 6.82
+     - 6.96
+     - 7.12
+     - 7.15
    * - Rz
      - 4.38
      - 4.41
@@ -719,12 +742,14 @@ bench, sign-off run):
      - 1.05
      - 1.15
    * - In all (model / transistors)
-     - 34.05 / 34.22
-     - 32.39 / 32.68
-     - 36.10 / 36.25
+     - 34.10 / 34.30
+     - 32.42 / 32.73
+     - 36.18 / 36.37
 
 Before the vcm reference was filtered and its buffer made quieter, vcm gave
-28.7 of 44.3 uVrms at tt and the dynamic range was 69.7 to 70.9 dB. The Z
+28.7 of 44.3 uVrms at tt and the dynamic range was 69.7 to 70.9 dB. The third
+release's filter, with its corner at 3 to 9 Hz, raised vcm's share at tt from
+6.76 to 6.96 uV (sign-off runs of commits f514a46 and 3f7025a). The Z
 current is now the largest share, and it falls only with less current noise in
 the eight Z devices, which share the X pair's gates and so trade against the
 loop's speed. The noise bench on the transistors itemises only the resistors
@@ -758,7 +783,10 @@ which changed only documents and plot scripts):
      - 3 of 32 (9 %)
 
 So most parts miss the specification's -54 dB at 1 kHz once mismatch is in,
-although the nominal sample meets it at every corner (-59.4 dB at worst). This
+although the nominal sample meets it at every corner (-59.4 dB at worst).
+The records were not taken again on the present circuit, whose added devices
+in inv_bias change the order of the draws; its sign-off run reads -54.2 to
+-44.0 dB over four samples a corner. This
 is the own row thd_mismatch, out of reach after three recorded attempts.
 
 Trim records
@@ -780,28 +808,34 @@ Limitations
 - trim_step is unmet and out of reach: a linear six-bit bank that spans the
   kit's R C spread of 1.70 takes its largest step, 1.2 %, between codes 0 and
   1. Three banks are recorded in ``doc/attempts/``.
-- Under mismatch the gain at 1 kHz spreads by -0.53 to +0.33 dB and THD at 1
-  kHz reaches -41.7 dB over the sign-off run's samples (own rows
+- Under mismatch the gain at 1 kHz spreads by -0.33 to +0.49 dB and THD at 1
+  kHz reaches -44.0 dB over the sign-off run's samples (own rows
   gain_1k_mismatch and thd_mismatch, out of reach after three recorded
   attempts). Beta is the gm ratio of the EA's two input inverters, and mismatch
   turns the common-mode swing into a moving offset. See `THD over 32 samples`_.
 - The conveyor's current gain -Iz/Ix is 1.025 to 1.053 (own row current_gain,
   out of reach after three recorded attempts), so bp sits 0.8 to 1.0 dB high
   at f0, and at two crossings of the corners' ranges 1.0 to 1.3 dB (own item
-  crossings_bp_gain).
+  crossings_bp_gain). Under mismatch it reads -0.09 to +1.80 dB over eight
+  samples a corner, and 10 of the 24 are over +1 dB (own row
+  bp_gain_f0_mismatch, out of reach after three recorded attempts). The
+  second release's run read 0.26 to 0.94 dB: the vcm filter's new devices
+  come before the core in the netlist and change the order of the draws, and
+  the spread of about +/-0.95 dB around the nominal fills the +/-1 dB window
+  on any draw.
 - THD at 400 mVpp meets -54 dB only up to 1 to 2 kHz at lp, is -38 to -41 dB
   at 4 kHz (stretch row thd_4k), and at bp at f0 is -28 to -32 dB (stretch row
   bp_thd).
-- The X loop at slow reaches 47.6 to 51.1 dB at 1 kHz and a crossover of 62 to
-  89 kHz, short of the architecture's 55 dB and 0.5 MHz (own item
+- The X loop at slow reaches 48.2 to 51.5 dB at 1 kHz and a crossover of 67 to
+  103 kHz, short of the architecture's 55 dB and 0.5 MHz (own item
   x_loop_targets).
 - At ss with res and cap low, 1.2 V and 0 C (a crossing outside the three
   corners), the trim with no load on lp runs out of codes and gives up to 8177
   Hz (own item crossings_bank_end).
 - The supply current is about 44 uA at fast, over the 40 uA that the
   specification sets at tt.
-- The dynamic range on the model is 71.86 dB at fast against the 72 dB stretch
-  row, and the model's noise is up to 0.88 % under the transistors'.
+- The dynamic range on the model is 71.84 dB at fast against the 72 dB stretch
+  row, and the model's noise is 0.52 to 0.93 % under the transistors'.
 - The vcm reference's filter node sits behind the filter's resistance, 1.0 to
   2.1 Gohm over the corners (1 / (2 pi fc C) from the measured corners and the
   capacitor, about 20 pF, scaled at each corner as the bank's unit). Leakage there is not in the models.

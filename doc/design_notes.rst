@@ -910,6 +910,9 @@ to 0.94 dB over eight samples a corner (sign-off run on commit 3878cb0). While
 the bias cells were still changing, the same eight samples read -0.67 to +1.26
 dB (``trim``, 8 samples, every corner): the vcm filter added devices, so every
 seed draws other thresholds, and the margin to +1 dB is small on either draw.
+The third release's vcm filter changed the draws again, and the row is now
+missed and listed as out of reach (bp's gain under mismatch, in vcm filter
+across dips, supply and temperature, below).
 
 THD at bp
    bp's THD at f0 for 400 mVpp is about -31 dB at tt (``thd_bp``, nominal),
@@ -1139,16 +1142,66 @@ threshold at tt and fast, so the filter is not bypassed, and the node recovers
 only with its own time constant. Those cases are recorded as misses and not
 fixed: a lower threshold would sit within the comparators' mismatch.
 
-``wake``, ``startup``, ``idd_off``, ``vcmloop``, ``vinvloop``, ``vcmnoise`` and
-the noise rows were run again on the repaired cells and stay met (sign-off
-run). vcm's own noise at the pin rose from 6.80, 7.01 and 6.99 uV to 7.11, 7.17
-and 7.47 uV at tt, slow and fast (``vcmnoise``), because the filter's corner
-moved from well under 1 Hz to 3 to 9 Hz. vcm's share of lp's noise is 6.96,
-7.12 and 7.15 uV at tt, slow and fast (model bench), under the 8 uV that the
+``wake``, ``startup``, ``idd_off``, ``vcmloop``, ``vinvloop`` and the noise
+rows were run again on the repaired cells and stay met (sign-off run). vcm's
+own noise at the pin, which no row reads, rose from 6.80, 7.01 and 6.99 uV to
+7.11, 7.17 and 7.47 uV at tt, slow and fast (``vcmnoise`` through signoff sim,
+one corner a run, on commit dd737ce), because the filter's corner moved from
+well under 1 Hz to 3 to 9 Hz. vcm's share of lp's noise is 6.96, 7.12 and 7.15
+uV at tt, slow and fast (model bench, sign-off run), under the 8 uV that the
 dynamic range allows it. At tt the shares before (sign-off run on commit
 f514a46) and after are: Z current 28.6 and 28.6, core 14.0 and 14.1, Rx1 9.0
 and 9.0, vcm 6.8 and 7.0, Rz 4.4 and 4.4, source 1.1 and 1.1 uV, in all 34.0
 and 34.1 uV on the model and 34.2 and 34.3 uV on the transistors.
+
+bp's gain under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Draws moved by the filter's devices
+   The first ``.ci/run`` on the repaired cells (clean clone of commit 3f7025a)
+   failed on ``bp_gain_f0_mismatch``: -0.09 to +1.80 dB over eight samples a
+   corner, 10 of 24 over +1 dB, worst at slow sample 6, where the second
+   release's run had read 0.26 to 0.94 dB. The circuit of the core did not
+   change. The kit draws each device's mismatch in netlist order, and inv_bias
+   comes before the core in biquad_lp, so the filter's and the detector's new
+   devices gave every sample of the core other draws. The nominal sample sits
+   at +0.82 to +0.98 dB on the current gain's error (``current_gain``, out of
+   reach), and the samples spread about it by -0.91 to +0.98 dB at slow:
+   about +/-0.4 dB is beta, which moves the gain at 1 kHz the same way in the
+   same samples, and the rest is the copy of the X pair's current into Z. A
+   spread that wide leaves the +/-1 dB window no margin on any draw; the pass
+   on the second release's draw was one draw's luck.
+
+Three attempts are recorded, each in its own file named in the row, all from
+the trim bench at one corner over eight samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - bp's gain at f0, 8 samples
+     - Why it was not kept
+   * - 1 (``doc/attempts/bp_gain_f0_mismatch_1.txt``)
+     - Rz of fifteen segments, which moves bp by -0.56 dB and Q by -3 %
+     - slow -0.62 to +1.25 dB (extracted)
+     - still missed; the spread, 1.87 dB, nearly fills the window
+   * - 2 (``doc/attempts/bp_gain_f0_mismatch_2.txt``)
+     - twice the gate area in the X pair, its copies, the gp and gn diodes
+       and the Z mirror, at the same currents
+     - slow 0.68 to 1.48 dB, sigma 0.29 against 0.47 dB (schematic)
+     - still missed, q missed at slow (0.7865), and the X loop's margin at
+       fast fell from 63.5 to 53.2 degrees on the schematic
+   * - 3 (``doc/attempts/bp_gain_f0_mismatch_3.txt``)
+     - both
+     - slow 0.15 to 0.94 dB, fast 0.36 to 1.29 dB (schematic)
+     - missed at fast; the higher f0 runs the fast trim to code 63 and
+       f0_trimmed_unloaded to 8266 Hz; the margin of attempt 2
+
+The row keeps its limit and is listed in ``signoff/pending`` with its figure
+from the sign-off run. Holding it would take a conveyor whose copies into Z
+match better without slowing the X loop, with the compensation sized again
+and the core drawn again; that was not tried.
 
 Current under signal
 ~~~~~~~~~~~~~~~~~~~~

@@ -11,7 +11,7 @@ severity says what the case would have broken. The result column gives the
 figure of the run named there. In the first three tables "sign-off run" is
 ``signoff run`` of ``signoff/biquad.toml`` and ``signoff/ccii_core.toml`` on
 commit 0d15b91, the first release, before bp, ena and the vcm filter went in;
-the last table names its own run. ``core`` is ``signoff sim signoff/biquad.toml core --corner
+the last two tables name their own runs. ``core`` is ``signoff sim signoff/biquad.toml core --corner
 tt,slow,fast``, at the nominal sample unless the entry says otherwise.
 "Extracted core" means that the conveyor core was simulated from the
 capacitance-only extraction of its drawn layout, and the bias cells, banks and
@@ -316,8 +316,10 @@ Band-pass output, enable and the drawn macro
 The plan for the band-pass output, the enable pin and the drawn macro was
 reviewed once more, from the specification and the plan alone, and each
 finding was worked through the node equations again before the plan changed.
-"Sign-off run" is ``.ci/run`` on a clean clone of commit f514a46, whose
-circuits and benches are those of this table. R29 belongs to the drawn macro,
+"Sign-off run" is ``.ci/run`` on a clean clone of commit 3f7025a, whose
+conveyor, banks and resistors are those of this table and whose bias cells
+carry the bounded vcm filter of the next one; R25 to R28 were first closed on
+the run of commit f514a46. R29 belongs to the drawn macro,
 which is not built yet and stays listed in ``signoff/pending``.
 
 .. list-table::
@@ -344,15 +346,19 @@ which is not built yet and stays listed in ``signoff/pending``.
        held at every corner with its spread over 8 samples.
      - Row ``current_gain``: 1.0249 to 1.0527, unmet after three recorded
        attempts (``doc/attempts/current_gain_*.txt``) and listed. Rows
-       ``bp_gain_f0``: 0.82 to 0.98 dB, and ``bp_gain_f0_mismatch``: 0.26 to
-       0.94 dB over 8 samples, both met (sign-off run, extracted core).
+       ``bp_gain_f0``: 0.82 to 0.98 dB, met, and ``bp_gain_f0_mismatch``:
+       -0.09 to +1.80 dB over 8 samples, missed, out of reach after three
+       recorded attempts (``doc/attempts/bp_gain_f0_mismatch_*.txt``) and
+       listed (sign-off run, extracted core). It read 0.26 to 0.94 dB on
+       commit f514a46, before the vcm filter's new devices changed the
+       order of the mismatch draws.
    * - R27
      - A vcm reference filtered under 100 Hz has a time constant of 1.6 ms
        or more, so it cannot settle in 200 us by itself.
      - startup, wake
      - The filter's resistor is shorted by a switch from power-up or ena
        until a timer releases it 1 to 2 ms after the bias starts.
-     - Rows ``startup``: 30.5 us at worst, and ``wake``: 18.3 to 53.1 us,
+     - Rows ``startup``: 32.7 us at worst, and ``wake``: 18.3 to 54.9 us,
        both with the filter in place (sign-off run). Met.
    * - R28
      - A bp load that may range from 0 to 0.2 pF moves f0 by another 1.25 %,
@@ -362,8 +368,8 @@ which is not built yet and stays listed in ``signoff/pending``.
        trim. The bank's fixed part was not moved, because the codes it gives
        keep both ends of the window (design notes, "Band-pass load and the
        bank's window").
-     - Rows ``f0_trimmed``: 7945.7 to 8040.7 Hz and ``f0_trimmed_unloaded``:
-       7955.8 to 8013.8 Hz, with bp loaded (sign-off run). Met. ``make
+     - Rows ``f0_trimmed``: 7951.0 to 8028.2 Hz and ``f0_trimmed_unloaded``:
+       7955.6 to 8013.9 Hz, with bp loaded (sign-off run). Met. ``make
        crossings`` gives the crossings.
    * - R29
      - LVS of a drawn macro against a netlist that holds estimated wire

@@ -71,7 +71,7 @@ agree, so vcm is back within 2 mV 3 ms after the supply returns.
 
 Every figure below is from `signoff run signoff/biquad.toml` and `signoff run
 signoff/ccii_core.toml` as `.ci/run` ran them on a clean clone of commit
-f514a46, whose circuits and benches are those of this commit (`spec/table.md` and `spec/values.csv`
+3f7025a, whose circuits and benches are those of this commit (`spec/table.md` and `spec/values.csv`
 in `build/signoff/biquad/` and `build/signoff/ccii_core/`), over the corners tt
 (1.3 V, 27 C), slow (ss, res and cap high, 1.2 V, 0 C) and fast (ff, res and
 cap low, 1.4 V, 70 C), unless the row names another run. "Extracted" means that
@@ -82,49 +82,49 @@ way. Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Measured | Status |
 |---|---|---|---|
-| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7945.7 to 8040.7 Hz | met, extracted |
-| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7758.3 to 8151.6 Hz | met, extracted |
-| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.715 to 0.766 | met, extracted |
+| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7951.0 to 8028.2 Hz | met, extracted |
+| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7761.3 to 8150.4 Hz | met, extracted |
+| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.713 to 0.778 | met, extracted |
 | Gain at 1 kHz, every corner | -0.3 to 0.3 dB | 0.010 to 0.020 dB | met, extracted |
-| Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.53 to +0.33 dB | open, out of reach after three recorded attempts, extracted |
+| Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.33 to +0.49 dB | open, out of reach after three recorded attempts, extracted |
 | THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -68.1 to -59.4 dB | met, extracted |
-| THD at 1 kHz, every corner and 4 samples (own row) | -54 dB at most | -53.0 to -41.7 dB | open, out of reach after three recorded attempts, extracted |
+| THD at 1 kHz, every corner and 4 samples (own row) | -54 dB at most | -54.2 to -44.0 dB | open, out of reach after three recorded attempts, extracted |
 | THD, 400 mVpp out at 4 kHz (own stretch row) | -54 dB at most | -40.8 to -38.1 dB | unmet, stretch, extracted |
-| Output noise at lp, 100 Hz to 8 kHz | 60 uVrms at most | 32.7 to 36.3 uVrms | met, extracted |
-| X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 59.3 to 84.8 degrees | met, extracted |
-| X-loop phase margin of the drawn core alone (pm_core), 4 samples | 50 degrees at least | 59.3 to 84.8 degrees | met, extracted; DRC clean in KLayout and Magic, LVS match |
-| Supply current at tt, idle, ena high | 40 uA at most | 32.0 uA | met, extracted |
+| Output noise at lp, 100 Hz to 8 kHz | 60 uVrms at most | 32.7 to 36.4 uVrms | met, extracted |
+| X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 58.6 to 85.4 degrees | met, extracted |
+| X-loop phase margin of the drawn core alone (pm_core), 4 samples | 50 degrees at least | 58.6 to 85.4 degrees | met, extracted; DRC clean in KLayout and Magic, LVS match |
+| Supply current at tt, idle, ena high | 40 uA at most | 32.05 uA | met, extracted |
 | Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.741 to 1.746 | met, schematic banks |
 | Largest trim step, codes 0 to 1 | 1 % at most | 1.183 to 1.192 % | unmet, out of reach after three recorded banks |
 | Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 25.1 dB | met, extracted |
 | Rejection, untrimmed, every corner | 16 dB at least | 20.7 to 29.4 dB | met, extracted |
-| Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 30.5 us | met, extracted |
-| Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.489 to 0.519 V | met, extracted |
-| vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 74.9 and 77.2 degrees at worst | met, extracted |
-| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7955.8 to 8013.8 Hz | met, extracted |
+| Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 32.7 us | met, extracted |
+| Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.488 to 0.519 V | met, extracted |
+| vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 74.9 and 76.6 degrees at worst | met, extracted |
+| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7955.6 to 8013.9 Hz | met, extracted |
 | bp gain at f0, every corner (own row) | -1 to +1 dB | 0.82 to 0.98 dB | met, extracted |
-| bp gain at f0, every corner and 8 samples (own row) | -1 to +1 dB | 0.26 to 0.94 dB | met, extracted |
+| bp gain at f0, every corner and 8 samples (own row) | -1 to +1 dB | -0.09 to +1.80 dB | open, out of reach after three recorded attempts, extracted |
 | bp noise, 100 Hz to 8 kHz (own row) | 125 uVrms at most | 92.9 to 109.3 uVrms | met, extracted |
 | bp THD, 400 mVpp at f0 (own stretch row) | -54 dB at most | -31.9 to -28.4 dB | unmet, stretch, extracted |
 | Current gain -Iz/Ix at 1 kHz (own row) | 0.99 to 1.01 | 1.025 to 1.053 | open, out of reach after three recorded attempts, extracted |
-| Supply current with ena low, code 63 (own row) | 100 nA at most | 0.13 to 24.2 nA | met, extracted |
-| Wake from ena rising (own row) | 200 us at most | 18.3 to 53.1 us | met, extracted |
-| Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.066 to 0.177 % | met, model and extracted |
-| Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 8002.2 to 8024.6 Hz | met, model and extracted |
+| Supply current with ena low, code 63 (own row) | 100 nA at most | 0.39 to 24.2 nA | met, extracted |
+| Wake from ena rising (own row) | 200 us at most | 18.3 to 54.9 us | met, extracted |
+| Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.065 to 0.178 % | met, model and extracted |
+| Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 8002.1 to 8024.4 Hz | met, model and extracted |
 | Model against transistors on bp gain at f0 (own row) | 0.3 dB at most | 0.021 to 0.025 dB | met, model and extracted |
 | Corner of the vcm filter, trip to vcm, gmin 1e-15 (own row) | 1.5 to 15 Hz | 3.27 to 9.18 Hz | met, schematic bias cells |
 | vcm error 3 ms after four dips and sags of vdd (own row) | 2 mV at most | 0.015 to 0.088 mV | met, schematic bias cells |
 | Supply current with 400 mVpp at lp at 1 kHz (own stretch row) | 40 uA at most | 30.95 to 52.35 uA | unmet at tt and fast, stretch, extracted |
-| Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 71.86 to 72.80 dB | unmet at fast (71.86 dB), met at tt and slow, stretch, model |
+| Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 71.84 to 72.79 dB | unmet at fast (71.84 dB), met at tt and slow, stretch, model |
 
-The X loop at slow, the worst of Y at vcm and vcm +/- 0.25 V, reaches 47.6 to
-51.1 dB at 1 kHz, 24.2 to 27.6 dB at 4 kHz and a crossover of 62 to 89 kHz over
+The X loop at slow, the worst of Y at vcm and vcm +/- 0.25 V, reaches 48.2 to
+51.5 dB at 1 kHz, 24.8 to 28.2 dB at 4 kHz and a crossover of 67 to 103 kHz over
 four samples (extracted, `xloop` in the sign-off run), short of the
 architecture's 55 dB, 40 dB and 0.5 MHz; `doc/design_notes.rst` gives the
 reasons and the three attempts.
 
 At tt the untrimmed filter sits at 7858 Hz at the nominal code 27. The trim
-picks code 25, which gives 8002 Hz with Q 0.733, 0.015 dB at 1 kHz and 0.88
+picks code 25, which gives 8002 Hz with Q 0.7335, 0.015 dB at 1 kHz and 0.88
 dB at bp at f0 (`trim` bench at tt in the same run). The plot below is from
 `make response` in the same CI run.
 
@@ -226,9 +226,9 @@ Over eight mismatch samples in the sign-off run (extracted core):
 
 | Corner | Before trim, code 27 | After trim |
 |---|---|---|
-| tt | 7823 to 7894 Hz (25.5 Hz sigma) | 7965 to 8036 Hz (24.9 Hz sigma) |
-| slow | 6137 to 6196 Hz (21.0 Hz sigma) | 7956 to 8028 Hz (21.7 Hz sigma) |
-| fast | 10330 to 10419 Hz (31.8 Hz sigma) | 7975 to 8023 Hz (14.1 Hz sigma) |
+| tt | 7830 to 7900 Hz (31.5 Hz sigma) | 7965 to 8015 Hz (16.2 Hz sigma) |
+| slow | 6142 to 6200 Hz (26.1 Hz sigma) | 7963 to 8019 Hz (15.9 Hz sigma) |
+| fast | 10340 to 10430 Hz (39.0 Hz sigma) | 7988 to 8023 Hz (12.1 Hz sigma) |
 
 After the trim the spread is set by the code step of about 1.2 %, since each
 sample lands on its own code.
@@ -255,7 +255,7 @@ model_bp and dynamic_range. The planted fault `rx1_segment_skipped` moves the
 model's Rx1 and Q and fails q, and `kick_switch_on_disable`, the start-up kick's
 series switch driven from the wrong level, fails wake.
 
-At tt the model's 34.0 uVrms at lp (transistors 34.2 uVrms) splits into the Z
-current 28.6 uV, the error amplifier 14.0 uV, Rx1 9.0 uV, vcm 6.8 uV, Rz 4.4
+At tt the model's 34.1 uVrms at lp (transistors 34.3 uVrms) splits into the Z
+current 28.6 uV, the error amplifier 14.1 uV, Rx1 9.0 uV, vcm 7.0 uV, Rz 4.4
 uV and the source 1.1 uV (model bench, sign-off run). Before the vcm reference
 was filtered, vcm gave 28.7 uV of 44.3 uV.
