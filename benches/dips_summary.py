@@ -5,22 +5,20 @@ usage: dips_summary.py RUNS SUMMARY SOURCE
 RUNS is the --out folder of signoff sim, and SOURCE names the circuit that the run was made on.
 """
 
-import math
-import re
 import sys
-import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from doc.curve_data import CurveDataError, read_figures, read_limits  # noqa: E402
 
 BENCH = "dip_grid"
 ROW = "dip_recovery"
 CORNERS = ("tt", "slow", "fast")
 CASES = 22
-FIGURES = ("depth_v", "width_us", "sag_count", "period_ms", "ena_lead_us", "vcm_error_mv",
-           "release_seen", "bias_back", "woke", "release_us")
 REQUIRED = ("depth_v", "width_us", "sag_count", "period_ms", "ena_lead_us", "vcm_error_mv",
             "release_seen", "bias_back")
 FLAGS = ("release_seen", "bias_back", "woke")
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 
 
 class DipsError(ValueError):
@@ -28,30 +26,13 @@ class DipsError(ValueError):
 
 
 def read_run(path):
-    """The deck's figures from one run.log, as {name: float}."""
-    path = Path(path)
-    if not path.is_file():
-        raise DipsError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise DipsError(f"{path}: unparsed line {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise DipsError(f"{path}: {name} is {text}")
-        if name in figures:
-            raise DipsError(f"{path}: {name} printed twice")
-        figures[name] = value
-    missing = [name for name in REQUIRED if name not in figures]
-    if figures.get("ena_lead_us", 0) > 0 and "woke" not in figures:
-        missing.append("woke")
-    if missing:
-        raise DipsError(f"{path}: no {', '.join(missing)} (the run left no figure)")
+    """The deck's figures from one run.log, as {name: float}; woke too where ena rose inside the sag."""
+    try:
+        figures = read_figures(path, REQUIRED)
+        if figures["ena_lead_us"] > 0:
+            figures.update(read_figures(path, ["woke"]))
+    except CurveDataError as error:
+        raise DipsError(f"{error} (the run left no figure or a garbled one)") from None
     for name in FLAGS:
         if name in figures and figures[name] not in (0, 1):
             raise DipsError(f"{path}: {name} is {figures[name]:g}, not 0 or 1")
@@ -143,17 +124,13 @@ def report(runs, limit, source):
 
 def read_limit(config, row=ROW):
     """The max of the named [[spec]] row of a sign-off configuration."""
-    path = Path(config)
-    if not path.is_file():
-        raise DipsError(f"{path} is missing")
     try:
-        content = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DipsError(f"{path}: {error}") from None
-    for spec in content.get("spec", []):
-        if spec.get("name") == row and isinstance(spec.get("max"), (int, float)):
-            return spec["max"]
-    raise DipsError(f"{path} has no row {row} with a max")
+        limit = read_limits(config, [row])[row]["max"]
+    except CurveDataError as error:
+        raise DipsError(str(error)) from None
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)):
+        raise DipsError(f"{config}: row {row} has no max")
+    return limit
 
 
 def main(arguments):

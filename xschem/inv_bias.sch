@@ -1840,7 +1840,14 @@ sigma, so the threshold never nears the resting difference} 3040 2080 0 0 0.25 0
 T {Tails are long copies of an nbias unit, about 8 nA each} 3040 2240 0 0 0.25 0.25 {}
 T {agree is high while both outputs are low. The outputs rest
 near their tails (0.2 V), which standard-Vt gates read as
-low at every corner} 4540 1900 0 0 0.25 0.25 {}
+low at every corner. The NOR and the parted inverter are
+sized as the timer's inverters: standard Vt at L=0.5 for
+leakage at fast, PMOS twice the NMOS width, and the least
+width, since each drives one small gate} 4540 1900 0 0 0.25 0.25 {}
 T {Empties C_timer while trip and reference are
 apart, so the bypass closes until they agree and
-the timer then runs its full 1 to 2 ms} 4960 1560 0 0 0.25 0.25 {}
+the timer then runs its full 1 to 2 ms. Sized as
+M_timer_reset: off, L=1 leaks 6 pA at ff, 70 C,
+1.4 V, far under the 1 nA that fills C_timer; on,
+it draws 12 uA at ss, 0 C, so 2 pF empties in
+about 0.2 us} 4960 1560 0 0 0.25 0.25 {}
