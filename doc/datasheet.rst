@@ -201,10 +201,12 @@ Supply dips
 The vcm reference is filtered at a few hertz so that trip's noise does not
 reach the analog ground. The filter's resistor is a pair of long PMOS units
 whose gate a replica holds at a fixed Vsg, so its corner stays between 3.3
-and 9.2 Hz over the corners (``vcm_filter_corner``, limit 1.5 to 15 Hz). A
-window detector compares trip with the filter node. Whenever the two part by
-more than about 19 mV (a dip, a sag, a bias that stopped, ena rising inside a
-sag), it shorts the filter and restarts the timer, which opens it again 1 to
+and 9.2 Hz over the corners (``vcm_filter_corner``, limit 1.5 to 15 Hz,
+sign-off run, schematic bias cells). A window detector compares trip with the
+filter node. Whenever the two part by more than about 19 mV (n Ut ln 2 by
+design; 14 to 25 mV over twelve mismatch samples at tt in a prototype deck,
+not kept), as in a dip, a sag, a bias that stopped or ena rising inside a
+sag, it shorts the filter and restarts the timer, which opens it again 1 to
 2 ms after they agree. After a dip that fires the detector, vcm is back within
 2 mV of its settled value 3 ms after vdd returns:
 
@@ -816,8 +818,8 @@ Limitations
 - The conveyor's current gain -Iz/Ix is 1.025 to 1.053 (own row current_gain,
   out of reach after three recorded attempts), so bp sits 0.8 to 1.0 dB high
   at f0, and at two crossings of the corners' ranges 1.0 to 1.3 dB (own item
-  crossings_bp_gain). Under mismatch it reads -0.09 to +1.80 dB over eight
-  samples a corner, and 10 of the 24 are over +1 dB (own row
+  crossings_bp_gain). Under mismatch it reads -0.09 to +1.80 dB over the
+  sign-off run's eight samples a corner (extracted core), and 10 of the 24 are over +1 dB (own row
   bp_gain_f0_mismatch, out of reach after three recorded attempts). The
   second release's run read 0.26 to 0.94 dB: the vcm filter's new devices
   come before the core in the netlist and change the order of the draws, and
@@ -856,7 +858,7 @@ Limitations
   This was not simulated as a transient.
 - The error amplifier is class AB: with 400 mVpp at lp at 1 kHz the supply
   current rises to 41.65, 30.95 and 52.35 uA at tt, slow and fast (stretch row
-  idd_signal, 40 uA, unmet at tt and fast; see `Supply current and
-  rejection`_).
+  idd_signal, 40 uA, unmet at tt and fast, sign-off run, extracted core; see
+  `Supply current and rejection`_).
 - The model treats its noise sources as uncorrelated, and reads the core with Y
   and Z at the vcm level, so it holds for small signals only.

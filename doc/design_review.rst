@@ -383,10 +383,10 @@ which is not built yet and stays listed in ``signoff/pending``.
 The vcm filter across dips, the current under signal, and the drawing in steps
 ------------------------------------------------------------------------------
 
-The second release's circuit was run through supply dips, short ena pulses, a
-full-scale tone and a DC sweep of vdd (extracted core, schematic bias cells,
-banks and resistors, nominal sample), and the amended plan was read against
-those runs. R30 to R35 are built and covered here. R36 to R38 belong to the
+"Design review of the architecture" (findings R30 to R38) ran the second
+release's circuit through supply dips, short ena pulses, a full-scale tone and
+a DC sweep of vdd, and the figures in the failing cases below are quoted from
+it as it gives them; the last column gives this project's own runs. R30 to R35 are built and covered here. R36 to R38 belong to the
 drawn passive leaves and bias cells, which are not built yet and stay listed in
 ``signoff/pending``. "Sign-off run" is ``signoff run`` of both configurations
 named in the datasheet's Characteristics, whose circuits and benches are
@@ -404,19 +404,21 @@ those of commit dd737ce; ``make dips`` ran on that commit.
    * - R30
      - The filter's diode-connected PMOS empties the node when trip falls and
        refills it only through its zero-bias current, so a 50 us dip of vdd to
-       0.5 V left vcm 79 mV low at fast and 5.1 mV low at tt, with no
-       recovery in sight.
+       0.5 V left vcm 81 mV low at fast and 5.3 mV low at tt, with no
+       recovery in sight (design review, R30).
      - vcm outside the +/- 50 mV window of the THD rows
      - A window detector in inv_bias compares trip and the filter node and
        empties the timer while they are more than about 19 mV apart, so the
        bypass closes until they agree and the timer then releases it.
      - Own row ``dip_recovery``: 0.088 mV at worst, at fast (0.033 at tt,
        0.015 at slow; sign-off run). Met. On the
-       second release's circuit the same deck printed no figure at any
-       corner and read up to 83.8 mV at fast.
+       second release's circuit (commit 0defd61, schematic bias cells) the
+       same deck printed no figure at any corner and read up to 83.8 mV at
+       fast.
    * - R31
      - The class-AB error amplifier draws more as the signal grows: 32.0 uA
-       idle and 41.7 uA with 400 mVpp out at 1 kHz at tt.
+       idle and 41.7 uA with 400 mVpp out at 1 kHz at tt (design review,
+       R31).
      - budget of the user's cell
      - The locked row stays at idle. An own stretch row and a curve give the
        current under signal.
@@ -439,7 +441,8 @@ those of commit dd737ce; ``make dips`` ran on that commit.
        (``dips_shallow``).
    * - R33
      - An unbounded resistance holds the trip level of the moment of release
-       while trip moves 22 mV at slow from 1.2 to 1.4 V.
+       while trip moves 22 mV at slow from 1.2 to 1.4 V (design review,
+       R33).
      - vcm drift with supply and temperature
      - The pseudo-resistor is two long PMOS units whose Vsg is held by a
        replica of sixteen units of the same width, fed from nbias, so its

@@ -56,16 +56,23 @@ therefore do not apply, and the project has none.
 
 With ena high the macro filters. With ena low bias_gen and inv_bias stop,
 nbias, vinv and vcm are held at vss, the conveyor carries nothing and the
-macro draws leakage only (24 nA at most, at fast with every trim bit high).
-When ena rises the bias starts as at power-up and settles within 55 us. The
-trim pins keep their code in both modes, so no new trim is needed after a
-wake.
+macro draws leakage only (24 nA at most, at fast with every trim bit high;
+`idd_off`). When ena rises the bias starts as at power-up and settles within
+55 us (`wake`). The trim pins keep their code in both modes, so no new trim is
+needed after a wake.
 
-vcm comes from the inverters' trip level through a filter with a corner of 3
-to 9 Hz, a bounded pseudo-resistor of long PMOS units. A window detector
-shorts the filter whenever trip and the filter node part by more than about
-19 mV, as in a supply dip or sag, and the timer opens it again once they
-agree, so vcm is back within 2 mV 3 ms after the supply returns.
+vcm comes from the inverters' trip level through a filter with a corner of 3.3
+to 9.2 Hz (`vcm_filter_corner`), a bounded pseudo-resistor of long PMOS units.
+A window detector shorts the filter whenever trip and the filter node part by
+more than about 19 mV (n Ut ln 2, by design), as in a supply dip or sag, and
+the timer opens it again once they agree. After dips to 0.3 and 0.5 V and sags
+to 0.7 and 0.9 V, vcm is back within 0.088 mV 3 ms after the supply returns
+(`dip_recovery`, limit 2 mV). The figures of these two paragraphs, but the
+last, are from the sign-off run named under Results (extracted core, bias
+cells as schematics). A sag to 1.1 V for 10 ms parts trip and the node by
+less than the detector's threshold, and leaves vcm 4.97 mV off at tt after 3
+ms (`make dips` on commit dd737ce, schematic bias cells; the datasheet's
+Supply dips).
 
 ## Results
 
