@@ -28,29 +28,32 @@ export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 requirements:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# the drawn core and the schematic that LVS holds it to
-layout: build/layout/ccii_core.gds build/layout/ccii_core.spice
+# the drawn leaves, one Magic script each, and the core's schematic that LVS holds it to
+LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(patsubst %,build/layout/%.gds,$(LEAVES)) build/layout/ccii_core.spice
 
-build/layout/ccii_core.gds: layout/ccii_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	@! grep -q '^Error' build/layout/magic.log || { grep '^Error' build/layout/magic.log; rm -f $@; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@! grep -q '^Error' build/layout/$*.log || { grep '^Error' build/layout/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 build/layout/ccii_core.spice: $(CORE_LEAVES) spice/ccii_core.spice
 	@mkdir -p build/layout
 	cat $^ > $@
 
-# picture of the drawn core, with the klayout module of $(PYTHON_EXE)
+# pictures of the drawn leaves, with the klayout module of $(PYTHON_EXE)
 picture: layout
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
-	$(PYTHON_EXE) doc/plot_layout.py build/layout/ccii_core.gds doc/ccii_core.png
+	for leaf in $(LEAVES); do $(PYTHON_EXE) doc/plot_layout.py build/layout/$$leaf.gds doc/$$leaf.png || exit 1; done
 
 test: netlists layout requirements
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ccii_core.toml
+	signoff run signoff/trim_bank.toml
+	signoff run signoff/filter_res.toml
 	signoff run signoff/biquad.toml
 
 # the filter at tt, trimmed, and its response plot

@@ -30,12 +30,12 @@ xbank vdd 0 ref top bot bit0 bit1 bit2 bit3 bit4 bit5 trim_bank
 * Rx1 and Rz strings, both ends held at the reference
 vrx1a rx1a ref dc 0 ac 0
 vrx1b rx1b ref dc 0 ac 0
-xrx1 rx1a rx1b 0 filter_rx1
 vrza rza ref dc 0 ac 0
 vrzb rzb ref dc 0 ac 0
-xrz rza rzb 0 filter_rz
+xres rx1a rx1b rza rzb 0 filter_res
 
-* wire loads, each net driven from its own source
+* wire loads and Z's balance capacitor, each net driven from its own source
 vwlp wlp 0 dc 0 ac 0
 vwz wz 0 dc 0 ac 0
 xwires 0 wlp wz 0 0 0 0 0 0 0 0 0 0 wire_loads
+xbalance wz 0 z_balance

@@ -16,8 +16,12 @@ from benches.trim import trim_fixture  # noqa: E402
 OUTPUTS = ("lp", "bp")
 
 # instance paths inside the macro, and the share each one goes to
-BLOCKS = (("xdut.xcore", "core"), ("xdut.xbias", "bias_gen"), ("xdut.xref", "inv_bias"), ("xdut.xrx1", "rx1"),
-          ("xdut.xrz", "rz"), ("xdut.xc1z", "banks"), ("xdut.xc1", "banks"), ("rsource", "source"))
+BLOCKS = (("xdut.xcore", "core"), ("xdut.xbias", "bias_gen"), ("xdut.xref", "inv_bias"),
+          ("xdut.xc1z", "banks"), ("xdut.xc1", "banks"), ("rsource", "source"))
+
+# the resistor leaf's instance, and the share of each string by the ports at its ends
+RESISTORS = "xdut.xres"
+STRINGS = {"x": "rx1", "lp": "rx1", "bp": "rz", "vcm": "rz"}
 SHARE = re.compile(r"^\s*onoise_total_(\S+)\s*=\s*(\S+)\s*$", re.I)
 TOTAL = re.compile(r"^\s*onoise_total\s*=\s*(\S+)\s*$", re.I)
 
@@ -41,14 +45,78 @@ def device_totals(lines):
     return devices, total
 
 
-def block_shares(devices, total):
+def subcircuit(netlist, cell):
+    """Ports and instance lines of one subcircuit of a netlist, with continuation lines joined."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, body = None, []
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if ports is None:
+            if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+                ports = words[2:]
+        elif words[0] == ".ends":
+            return ports, body
+        else:
+            body.append(words)
+    raise ValueError(f"no complete subcircuit {cell} in the netlist")
+
+
+def string_blocks(netlist, cell="filter_res"):
+    """The share of each resistor of the leaf, as (instance path, share) pairs, from the string that it lies on.
+
+    Extraction numbers the leaf's inner nets, so a resistor is placed by the ports that its string of
+    resistors reaches. A resistor with both ends on one net (a dummy) is left out, and a string that
+    reaches the ports of two shares is an error."""
+    ports, body = subcircuit(netlist, cell)
+    missing = [port for port in STRINGS if port not in ports]
+    if missing:
+        raise ValueError(f"{cell} has no port {', '.join(missing)}")
+    resistors = [(words[0], words[1], words[2]) for words in body
+                 if words[0].startswith("x") and len(words) > 4 and "res_" in words[4]]
+    if not resistors:
+        raise ValueError(f"{cell} holds no resistor")
+
+    # nets joined through resistor bodies
+    parent = {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    for _, plus, minus in resistors:
+        if plus != minus:
+            parent[root(plus)] = root(minus)
+    reached = {}
+    for port, share in STRINGS.items():
+        reached.setdefault(root(port), set()).add(share)
+
+    blocks = []
+    for name, plus, minus in resistors:
+        if plus == minus:
+            continue
+        shares = reached.get(root(plus), set())
+        if len(shares) != 1:
+            raise ValueError(f"resistor {name} of {cell} reaches {sorted(shares) or 'no port'}")
+        blocks.append((f"{RESISTORS}.{name}", next(iter(shares))))
+    return blocks
+
+
+def block_shares(devices, total, blocks=BLOCKS):
     """Integrated noise of each block in Vrms, adding each block's devices in power. ngspice itemises
     resistors but not the BSIM4 transistors, so whatever the itemised devices leave of the total is
     given as the share "rest", by difference."""
     power = {}
     for name, value in devices.items():
         path = name.split(".", 1)[1] if "." in name else name
-        block = next((share for prefix, share in BLOCKS if path == prefix or path.startswith(prefix + ".")), "other")
+        block = next((share for prefix, share in blocks if path == prefix or path.startswith(prefix + ".")), "other")
         power[block] = power.get(block, 0.0) + value ** 2
     listed = sum(power.values())
     if listed > total ** 2 * 1.0001:
@@ -91,7 +159,8 @@ def main():
     print(f"code = {trimmed['code']}")
     print(f"vn_uvrms = {total * 1e6:.3f}")
     print(f"vn_1k_nv = {density * 1e9:.2f}")
-    for block, value in block_shares(devices, total).items():
+    blocks = (*string_blocks(Path(os.environ["SIGNOFF_NETLIST"]).read_text()), *BLOCKS)
+    for block, value in block_shares(devices, total, blocks).items():
         print(f"share_{block}_uvrms = {value * 1e6:.3f}")
 
 

@@ -1,4 +1,4 @@
-"""Picture of the drawn conveyor core, from its GDS, in the kit's KLayout colours."""
+"""Picture of a drawn leaf, from its GDS, in the kit's KLayout colours."""
 
 import os
 import sys
@@ -10,7 +10,7 @@ import klayout.lay as lay
 SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (64, 20)}
 
 
-def main(gds, png, width=1200):
+def main(gds, png, size=1200):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
@@ -22,7 +22,9 @@ def main(gds, png, width=1200):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     box = layout.top_cell().dbbox().enlarged(2.0, 2.0)
-    height = int(width * box.height() / box.width())
+    # the longer side gets size pixels, so a tall row of resistors stays small
+    scale = size / max(box.width(), box.height())
+    width, height = max(int(box.width() * scale), 1), max(int(box.height() * scale), 1)
     view.resize(width, height)
     view.zoom_box(box)
     view.save_image(png, width, height)

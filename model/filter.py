@@ -7,9 +7,9 @@ Nodes x, lp and z, and the X current, solved at each frequency:
     lp         g1 (Vx - Vlp) = s Clp Vlp + s C1z (Vlp - Vz)
     z          -alpha (Ix + (gx + s Cx) Vx) - Yz Vz + s C1z (Vlp - Vz) = Vz (gz + s Cnz)
 
-Clp holds the C1 bank, the C1z bank's top junctions, Rx1's far end, the wire and
-the load. Cnz holds the C1z bank's bottom junctions, Rz's near end, the wire and
-bp's load, since Z is the band-pass output bp.
+Clp holds the C1 bank with its bottom plate's shunt (C1 faces its top plate to
+vss), the C1z bank's top shunt, Rx1's far end, the wire and the load. Cnz holds the C1z bank's bottom shunt, Rz's near end, the wire with Z's
+balance capacitor, and bp's load, since Z is the band-pass output bp.
 Each resistor string is a pi section: half its poly capacitance at each end, and
 between them g = 1/(R + sL). For a uniform line L is R^2 C/6, which moves f0 by
 about 0.7 % through Rz and must not be left out.
@@ -73,7 +73,7 @@ class Filter:
         s = 2j * math.pi * freqs
         conveyor, parts = self.conveyor, self.passives
         bank = self.bank.at(self.code)
-        c1 = bank.main + bank.top
+        c1 = bank.main + bank.bottom
         c_lp = c1 + bank.top + parts.rx1_end + parts.lp_wire + parts.load
         c_nz = bank.bottom + parts.rz_end + parts.z_wire + parts.bp_load
         alpha, zx, yz = conveyor.alpha_of(s), conveyor.zx_of(s), conveyor.yz_of(s)

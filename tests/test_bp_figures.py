@@ -66,7 +66,7 @@ def test_noise_output_refuses_other_nodes(arguments):
 
 # noise of each block, from ngspice's per-device integrated noise
 
-from benches.noise import block_shares, device_totals  # noqa: E402
+from benches.noise import BLOCKS, block_shares, device_totals  # noqa: E402
 
 PRINTED = """onoise_total = 5.000000e-05
 onoise_total_r.xdut.xrx1.xrx1_0.rbody = 3.000000e-05
@@ -84,7 +84,7 @@ def test_device_totals_drop_each_device_generators():
 
 
 def test_block_shares_add_in_power_and_name_the_block():
-    shares = block_shares(*device_totals(PRINTED))
+    shares = block_shares(*device_totals(PRINTED), (("xdut.xrx1", "rx1"), *BLOCKS))
     assert shares == {"core": pytest.approx(4e-5), "rx1": pytest.approx(3e-5), "rest": pytest.approx(0, abs=1e-9)}
 
 
@@ -105,3 +105,45 @@ def test_device_totals_fail_on_a_run_that_printed_none():
         device_totals(["onoise_total = 5e-05", "garbled"])
     with pytest.raises(ValueError):
         device_totals(PRINTED[1:])
+
+
+# the resistor leaf's devices, by the string that each lies on
+
+from benches.noise import string_blocks  # noqa: E402
+
+LEAF = """* two strings with numbered inner nets, as extraction gives them
+.subckt filter_res x lp bp vcm vss
+X0 net_1 x vss sky130_fd_pr__res_high_po_1p41 l=380
+X1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=380
+X2 bp net_2 vss sky130_fd_pr__res_high_po_1p41
++ l=380
+X3 net_1 lp vss sky130_fd_pr__res_high_po_1p41 l=380
+X4 net_3 net_2 vss sky130_fd_pr__res_high_po_1p41 l=380
+X5 vcm net_3 vss sky130_fd_pr__res_high_po_1p41 l=380
+Cw0 bp vss 1e-15
+.ends
+"""
+
+
+def test_string_blocks_follow_each_string_from_its_ports():
+    assert dict(string_blocks(LEAF)) == {"xdut.xres.x0": "rx1", "xdut.xres.x3": "rx1", "xdut.xres.x2": "rz",
+                                         "xdut.xres.x4": "rz", "xdut.xres.x5": "rz"}
+
+
+def test_string_blocks_share_the_noise_in_power():
+    devices = {"r.xdut.xres.x0.r1": 3e-6, "r.xdut.xres.x3.r1": 4e-6, "r.xdut.xres.x4.r1": 2e-6}
+    shares = block_shares(devices, 1e-5, string_blocks(LEAF))
+    assert shares["rx1"] == pytest.approx(5e-6)
+    assert shares["rz"] == pytest.approx(2e-6)
+
+
+def test_string_blocks_refuse_strings_that_meet():
+    with pytest.raises(ValueError):
+        string_blocks(LEAF.replace("X4 net_3 net_2", "X4 net_1 net_2"))
+
+
+@pytest.mark.parametrize("netlist", [LEAF.replace(".ends", ""), LEAF.replace(" vcm vss\n", " vss\n", 1),
+                                     "garbled", LEAF.replace("res_high_po", "nfet")])
+def test_string_blocks_fail_on_a_missing_or_garbled_leaf(netlist):
+    with pytest.raises(ValueError):
+        string_blocks(netlist)

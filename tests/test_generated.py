@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.parametrize("cell", ["trim_bank", "ccii_ea"])
+@pytest.mark.parametrize("cell", ["trim_bank", "ccii_ea", "filter_res"])
 def test_schematic_matches_its_generator(cell, tmp_path):
     spec = importlib.util.spec_from_file_location(f"gen_{cell}", ROOT / "xschem" / f"gen_{cell}.py")
     generator = importlib.util.module_from_spec(spec)

@@ -87,6 +87,26 @@ def test_f0_follows_the_bank():
 
 # noise
 
+def test_shunts_land_where_the_banks_face_them():
+    # C1 faces its top plate to vss, so a top shunt loads lp once (C1z's) and a bottom shunt
+    # loads lp (C1's) and Z (C1z's)
+    shunt = 0.5e-12
+    freqs = np.array([2e3, 8e3, 20e3])
+
+    def with_shunts(top, bottom, **passives):
+        bank = dataclasses.replace(plain_bank(), fixed=Capacitances(plain_bank().fixed.main, top, bottom))
+        values = {"rx1": RX1, "rz": RZ, "load": 0.0, **passives}
+        return Filter(conveyor=Conveyor(), bank=bank, passives=Passives(**values))
+
+    for output in ("lp", "bp"):
+        assert np.allclose(with_shunts(shunt, 0.0).response(freqs, output),
+                           with_shunts(0.0, 0.0, lp_wire=shunt).response(freqs, output), rtol=1e-9)
+        assert np.allclose(with_shunts(0.0, shunt).response(freqs, output),
+                           with_shunts(0.0, 0.0, lp_wire=shunt, z_wire=shunt).response(freqs, output), rtol=1e-9)
+        assert not np.allclose(with_shunts(0.0, shunt).response(freqs, output),
+                               with_shunts(0.0, 0.0, lp_wire=shunt).response(freqs, output), rtol=1e-6)
+
+
 def test_low_frequency_noise_of_each_source():
     noise = ConveyorNoise(ea=Flicker(white=(50e-9) ** 2, corner_hz=1000.0), z=Flicker(white=(1e-12) ** 2))
     circuit = Filter(Conveyor(beta=0.9), plain_bank(), Passives(rx1=RX1, rz=RZ, source=10e3), noise=noise, temp=27.0)
