@@ -32,7 +32,7 @@ ground vcm. With an ideal conveyor
 
 so the gain is +1 at DC, f0 is 1/(2 pi C sqrt(Rx1 Rz)) with C1 = C1z = C, and
 Q = 0.5 sqrt(Rz/Rx1) rests on a resistor ratio. Rx1 (703 kohm) is eight and Rz
-(1.41 Mohm) sixteen segments of one res_high_po unit, and each bank is 77 fixed
+(1.41 Mohm) sixteen segments of one res_high_po unit, and each bank is 69 fixed
 and 63 switched units of one 0.18 pF cap_mim_m3_1 cell. One trim code sets both
 banks, so the trim moves f0 and leaves Q alone.
 
@@ -40,16 +40,53 @@ The conveyor's error amplifier (EA) is made of nfet_01v8_lvt and pfet_01v8_lvt
 inverters on a rail vinv that a replica in inv_bias sets, with a Nauta load. A
 differential-to-single-ended stage drives a class-AB X output pair from an
 inverter split at its drains, and copies of that pair drive Z through a
-cross-connected mirror without cascodes. The conveyor core (EA, X stage and Z
-mirror) is drawn in Magic and simulated from its capacitance-only extraction.
-The bias generator, the vcm reference, the banks and the resistors stay
-schematic with junction areas and estimated wire loads.
+cross-connected mirror without cascodes.
+
+The conveyor core (EA, X stage and Z mirror), the trim bank and the two
+resistor strings are drawn in Magic, each by its own script, and simulated from
+their capacitance-only extractions. The bias generator, the vcm reference and
+the top level stay schematic with junction areas, and the top level's wires
+carry estimated loads. C1 faces its metal3 plates to vss and C1z to lp, so no
+metal3 plate sits on Z, and a 0.1 pF MIM unit on Z balances the banks' wiring
+on lp (design notes, Passive leaves drawn).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn leaf
+     - Size
+     - Area
+     - LVS
+     - Own row, worst figure
+   * - ccii_core
+     - 363 x 120 um
+     - 43,573 um2
+     - 139 devices, 8 ports
+     - X-loop phase margin, 58.6 degrees (at least 50)
+   * - trim_bank, used for C1 and C1z
+     - 203 x 168 um
+     - 34,124 um2
+     - 522 devices, 11 ports
+     - capacitance at code 63 over code 0, 1.916 at worst (at least 1.70)
+   * - filter_res, Rx1 and Rz
+     - 53 x 394 um
+     - 20,895 um2
+     - 24 devices, 5 ports
+     - Rz over Rx1, 1.9982 to 2.0008 (1.99 to 2.01)
+
+Each leaf is DRC clean in the kit's KLayout and Magic decks and matches its
+schematic in LVS, in its own configuration of the sign-off run (named under
+Characteristics). The bank's 132 units sit in a 12 by 11 array inside a ring
+of dummies, each bit's units spread point-symmetrically about the centre and
+each with its own switches in the channel beside it. The resistor strings are
+one row of 26 units, Z X Z eight times between two dummies.
 
 .. image:: ccii_core.png
 
-The drawn core is 363 by 120 um (43,573 um2), DRC clean in the kit's KLayout
-and Magic decks, and matches its schematic in LVS (139 devices, 8 ports), in the
-sign-off run of ``signoff/ccii_core.toml``.
+.. image:: trim_bank.png
+
+.. image:: filter_res.png
+   :height: 400px
 
 The macro holds no logic: the trim pins drive the bank switches directly. The
 specification's logic bench, reset test, OpenROAD flow and logic fault therefore
@@ -144,19 +181,21 @@ C1z) Rx1) = 1 with C1 = C1z and Rz = 2 Rx1. With the conveyor's voltage gain
 beta and current gain 1 - e the gain at f0 is beta (1 - 2e) / (1 + e), so the
 current gain weighs three times as much on bp as on Q. The present core copies
 X to Z with -Iz/Ix of 1.025 to 1.053 (own row current_gain, open), which puts
-bp 0.82 to 0.98 dB high at f0 over the corners (sign-off run, extracted core).
+bp 0.77 to 0.98 dB high at f0 over the corners (sign-off run, extracted). The
+drawn banks carry more wiring on lp than on Z, which lifts bp's gain, and a
+0.1 pF unit on Z balances it.
 
-Under mismatch the samples spread by about +/-0.95 dB around that, -0.09 to
-+1.80 dB over eight a corner (own row bp_gain_f0_mismatch, out of reach; see
+Under mismatch the samples spread by about +/-0.95 dB around that, -0.13 to
++1.73 dB over eight a corner (own row bp_gain_f0_mismatch, out of reach; see
 `Limitations`_).
 
 bp is unbuffered. Its load adds to the capacitance on Z and lowers f0 and bp's
 gain at f0 by Cz/C, so it must be one stated gate of about 0.2 pF, in place
 during the trim; the trim then removes its f0 shift. Its DC level is vcm plus
 Rz times the Z offset current. bp is noisier than lp, because a noise current
-at Z reaches bp through the whole of Rz below f0: 92.9 to 109.3 uVrms from 100
+at Z reaches bp through the whole of Rz below f0: 92.2 to 108.6 uVrms from 100
 Hz to 8 kHz (own row bp_noise, limit 125 uVrms). For 400 mVpp at bp at f0 the
-THD is -28.4 to -31.9 dB (stretch row bp_thd), so bp suits a detector or a
+THD is -28.5 to -32.1 dB (stretch row bp_thd), so bp suits a detector or a
 level estimate better than a signal path at full scale.
 
 Enable
@@ -181,18 +220,19 @@ part, as in a supply dip (see `Supply dips`_). The trim pins keep their code in 
      - 22.7
      - 43.9
    * - Supply current with ena low, code 63 (nA)
-     - 1.78
-     - 0.39
-     - 24.2
+     - 2.36
+     - 0.93
+     - 24.9
    * - Wake: ena at vdd/2 to bias and vcm within 2 % (us)
      - 32.8
      - 54.9
      - 18.3
 
 The currents with ena low and the wake times are from the sign-off run
-(``idd_off`` and ``wake``, extracted core, nominal sample); the supply current
+(``idd_off`` and ``wake``, extracted, nominal sample); the supply current
 with ena high is the ``supply`` bench, at tt in the sign-off run and at slow and
-fast in ``make curves``. ``wake`` times the worse of a first rise after
+fast in ``make curves`` on commit dd737ce (extracted core, schematic banks and
+resistors), which was not run again on the drawn leaves. ``wake`` times the worse of a first rise after
 power-up with ena low and a second rise after ena was low again.
 
 Supply dips
@@ -261,12 +301,14 @@ Characteristics
 
 Every row of the specification and every own row of the project is listed with
 its limit, its worst figure and where that figure was found. "Sign-off run"
-is ``signoff run signoff/biquad.toml`` and ``signoff run
-signoff/ccii_core.toml`` as ``.ci/run`` ran them on a clean clone of commit
-3f7025a, with an empty HOME, whose circuits and benches are those of the present
-commit. "Extracted" means that the conveyor core is simulated from
-its extraction and every other cell from its schematic. sign-off's own table
-labels these runs "schematic" because three of the four cells are schematics.
+is ``signoff run`` of ``signoff/biquad.toml``, ``signoff/ccii_core.toml``,
+``signoff/trim_bank.toml`` and ``signoff/filter_res.toml`` as ``.ci/run`` ran
+them on a clean clone of commit 4240b59, with an empty HOME, whose circuits and
+benches are those of the present commit. "Extracted" means that the conveyor
+core, both banks and the resistor strings are simulated from their extractions,
+the bias cells from their schematics, and the top level's wires from estimated
+loads. sign-off's own table labels these runs "schematic" because the bias
+cells are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -280,37 +322,37 @@ labels these runs "schematic" because three of the four cells are schematics.
      - Run
    * - f0_trimmed: f0 after trim at 1.2 and 1.4 V, 27 C, 8 samples
      - 7840 to 8160 Hz
-     - 7951.0 Hz (7951.0 to 8028.2)
+     - 7952.9 Hz (7952.9 to 8038.2)
      - slow, 1.2 V, sample 2
      - extracted
      - sign-off run
    * - f0_temp: f0 at 0 and 70 C, code held, 8 samples
      - 7360 to 8640 Hz
-     - 7761.3 Hz (7761.3 to 8150.4)
-     - tt, 70 C, sample 6
+     - 7762.5 Hz (7762.5 to 8142.7)
+     - slow, 70 C, sample 2
      - extracted
      - sign-off run
    * - q: Q at the trimmed code, 8 samples
      - 0.639 to 0.781
-     - 0.7783 (0.7132 to 0.7783)
+     - 0.7744 (0.7123 to 0.7744)
      - slow, sample 3
      - extracted
      - sign-off run
    * - gain_1k: gain at 1 kHz at the trimmed code
      - -0.3 to 0.3 dB
-     - 0.020 dB (0.010 to 0.020)
+     - 0.018 dB (0.007 to 0.018)
      - slow
      - extracted
      - sign-off run
    * - thd: 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV
      - -54 dB at most
-     - -59.4 dB (-68.1 to -59.4)
+     - -59.8 dB (-68.2 to -59.8)
      - slow
      - extracted
      - sign-off run
    * - noise: output noise at lp, 100 Hz to 8 kHz
      - 60 uVrms at most
-     - 36.4 uVrms (32.7 to 36.4)
+     - 35.4 uVrms (31.9 to 35.4)
      - fast
      - extracted
      - sign-off run
@@ -334,25 +376,25 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - trim_span: f0 at code 0 over f0 at code 63
      - 1.70 at least
-     - 1.741 (1.741 to 1.746)
+     - 1.809 (1.809 to 1.812)
      - slow
-     - extracted core, schematic banks
+     - extracted
      - sign-off run
    * - trim_step: largest step between adjacent codes
      - 1 % at most
-     - 1.192 % (1.183 to 1.192), unmet
+     - 1.285 % (1.282 to 1.285), unmet
      - fast
-     - extracted core, schematic banks
+     - extracted
      - sign-off run
    * - function_typ: 32 kHz against 1 kHz from power-up, nominal code
      - 21 to 27 dB, tt
-     - 25.1 dB
+     - 25.0 dB
      - tt
      - extracted
      - sign-off run
    * - function: the same, untrimmed
      - 16 dB at least
-     - 20.7 dB (20.7 to 29.4)
+     - 20.8 dB (20.8 to 29.1)
      - fast
      - extracted
      - sign-off run
@@ -364,19 +406,19 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - model_f0: model against transistors on f0
      - 2 % at most
-     - 0.178 % (0.065 to 0.178)
-     - slow
+     - 0.354 % (0.294 to 0.354)
+     - tt
      - model and extracted
      - sign-off run
    * - model_trim: the model's code on the transistors at 27 C
      - 7840 to 8160 Hz
-     - 8024.4 Hz (8002.1 to 8024.4)
+     - 8029.4 Hz (7980.2 to 8029.4)
      - slow
      - model and extracted
      - sign-off run
    * - dynamic_range: 400 mVpp over the model's noise (stretch)
      - 72 dB at least
-     - 71.84 dB (71.84 to 72.79), unmet at fast
+     - 72.08 dB (72.08 to 73.01), met
      - fast
      - model
      - sign-off run
@@ -406,7 +448,7 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - f0_trimmed_unloaded (own): trimmed and used with no load on lp
      - 7840 to 8160 Hz
-     - 7955.6 Hz (7955.6 to 8013.9)
+     - 7939.9 Hz (7939.9 to 8013.0)
      - slow, 1.2 V
      - extracted
      - sign-off run
@@ -424,31 +466,31 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - thd_4k (own, stretch): 400 mVpp out at 4 kHz
      - -54 dB at most
-     - -38.1 dB (-40.8 to -38.1), unmet
+     - -38.5 dB (-41.1 to -38.5), unmet
      - slow
      - extracted
      - sign-off run
    * - bp_gain_f0 (own): gain from vin to bp at f0
      - -1 to +1 dB
-     - 0.98 dB (0.82 to 0.98)
+     - 0.98 dB (0.77 to 0.98)
      - fast
      - extracted
      - sign-off run
    * - bp_gain_f0_mismatch (own): the same, 8 samples
      - -1 to +1 dB
-     - +1.80 dB (-0.09 to +1.80), open, out of reach
+     - +1.73 dB (-0.13 to +1.73), open, out of reach
      - slow, sample 6
      - extracted
      - sign-off run
    * - bp_noise (own): output noise at bp, 100 Hz to 8 kHz
      - 125 uVrms at most
-     - 109.3 uVrms (92.9 to 109.3)
+     - 108.6 uVrms (92.2 to 108.6)
      - fast
      - extracted
      - sign-off run
    * - bp_thd (own, stretch): 400 mVpp at bp at f0
      - -54 dB at most
-     - -28.4 dB (-31.9 to -28.4), unmet
+     - -28.5 dB (-32.1 to -28.5), unmet
      - slow
      - extracted
      - sign-off run
@@ -460,7 +502,7 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - idd_off (own): supply current with ena low, code 63
      - 100 nA at most
-     - 24.2 nA (0.39 to 24.2)
+     - 24.9 nA (0.9 to 24.9)
      - fast
      - extracted
      - sign-off run
@@ -472,7 +514,7 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
    * - model_bp (own): model against transistors on bp's gain at f0
      - 0.3 dB at most
-     - 0.025 dB (0.021 to 0.025)
+     - 0.018 dB (0.014 to 0.018)
      - fast
      - model and extracted
      - sign-off run
@@ -496,7 +538,8 @@ labels these runs "schematic" because three of the four cells are schematics.
      - sign-off run
 
 The planted faults of the sign-off run are caught: the crossed Z mirror (a CCII+)
-fails function_typ, the skipped Rx1 segment fails q, the start-up kick's series
+fails function_typ, a metal2 strap over one Rx1 unit in the resistors' layout
+fails q, the start-up kick's series
 switch driven from the wrong level fails wake, and the crossed pair in the
 layout fails lvs.
 
@@ -504,7 +547,8 @@ Supply current and rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From ``make curves`` on commit dd737ce (``supply`` and ``psrr`` benches,
-nominal sample, extracted core, at the nominal code 27). The rejection is the
+nominal sample, extracted core with schematic banks and resistors, at the
+nominal code 27), not run again on the drawn leaves. The rejection is the
 ripple on vdd over the ripple that reaches lp or vcm against ground, and lp
 against vcm as the next stage sees it when it takes its reference from vcm.
 Only the supply current at tt is a row.
@@ -545,8 +589,11 @@ Curves
 ~~~~~~
 
 The plots are drawn by the scripts in ``doc/`` from ``make curves`` on commit
-dd737ce (nominal sample, extracted core), except the mismatch spread, which
-comes from the sign-off run's ``values.csv``.
+dd737ce (nominal sample, extracted core with schematic banks and resistors),
+which was not run again on the drawn leaves, except the mismatch spread, which
+comes from the sign-off run's ``values.csv``. The drawn leaves moved f0 at
+tt at code 27 from 7858 to 7827 Hz and the trimmed f0 from 8002 to 7980 Hz
+(``trim`` at tt, sign-off runs of commits 3f7025a and 4240b59).
 
 Trimmed response at each corner, trimmed at 27 C and 1.3 V and shown at the
 corner's own supply and temperature:
@@ -612,8 +659,9 @@ noise and its Z current noise (each white with a 1/f corner), and the vcm
 noise, uncorrelated, and integrates the output from 100 Hz to 8 kHz.
 
 The model bench (``benches/model_bench.py``) takes every parameter from runs of
-the blocks on their own at the corner (the extracted core, one bank at every
-part, each resistor string and the wire loads), at 27 C and 1.3 V for the trim
+the blocks on their own at the corner (the extracted core, one extracted bank
+at every part, each string of the extracted resistor leaf, and the wire loads
+with Z's balance unit), at 27 C and 1.3 V for the trim
 and at the corner's own conditions for the comparison, and then runs the macro's
 transistors with the same sample. Its figures at each corner's own supply and
 temperature (sign-off run):
@@ -662,9 +710,9 @@ temperature (sign-off run):
      - 783 kohm, 1.566 Mohm
      - 618 kohm, 1.236 Mohm
    * - Bank fixed part, unit
-     - 14.05 pF, 0.182 pF
-     - 15.97 pF, 0.207 pF
-     - 12.25 pF, 0.159 pF
+     - 13.22 pF, 0.192 pF
+     - 14.94 pF, 0.217 pF
+     - 11.61 pF, 0.169 pF
 
 The model beside the transistors at the code that the trim on the model picks,
 at each corner's own supply and temperature (sign-off run):
@@ -682,34 +730,35 @@ at each corner's own supply and temperature (sign-off run):
      - Worst f0 error over codes 0, 27, 63 and the code
    * - tt
      - 25
-     - 7994 / 8002
-     - 0.7319 / 0.7335
-     - 0.022 / 0.015
-     - 0.855 / 0.877
-     - 34.10 / 34.30
-     - 0.106 %
+     - 7964 / 7980
+     - 0.7302 / 0.7316
+     - 0.021 / 0.012
+     - 0.833 / 0.849
+     - 33.24 / 33.44
+     - 0.354 %
    * - slow
-     - 1
-     - 8091 / 8103
-     - 0.7502 / 0.7534
-     - 0.034 / 0.020
-     - 0.801 / 0.822
-     - 32.42 / 32.73
-     - 0.178 %
+     - 3
+     - 8094 / 8110
+     - 0.7481 / 0.7510
+     - 0.033 / 0.018
+     - 0.751 / 0.765
+     - 31.62 / 31.91
+     - 0.294 %
    * - fast
-     - 60
-     - 7806 / 7809
-     - 0.7284 / 0.7295
-     - 0.015 / 0.010
-     - 0.951 / 0.976
-     - 36.18 / 36.37
-     - 0.065 %
+     - 56
+     - 7798 / 7818
+     - 0.7267 / 0.7278
+     - 0.015 / 0.007
+     - 0.963 / 0.981
+     - 35.21 / 35.42
+     - 0.316 %
 
-The model's noise is 0.57, 0.93 and 0.52 % under the transistors' at tt, slow
+The model's noise is 0.58, 0.92 and 0.60 % under the transistors' at tt, slow
 and fast, so it misses the 0.5 % that the dynamic range asks of it at every
-corner (own item model_noise_agreement). Its dynamic range is 72.35, 72.79 and
-71.84 dB at tt, slow and fast, against the 72 dB stretch row, which needs 35.5
-uVrms. The noise shares at lp, each integrated from 100 Hz to 8 kHz (model
+corner (own item model_noise_agreement). Its dynamic range is 72.58, 73.01 and
+72.08 dB at tt, slow and fast, which meets the 72 dB stretch row (35.5 uVrms at
+most). It was 71.84 dB at fast in the sign-off run of commit 3f7025a; the
+drawn banks' extra capacitance on lp and Z lowered the Z current's share. The noise shares at lp, each integrated from 100 Hz to 8 kHz (model
 bench, sign-off run):
 
 .. list-table::
@@ -720,33 +769,33 @@ bench, sign-off run):
      - slow
      - fast
    * - Z current
-     - 28.57
-     - 25.85
-     - 30.79
+     - 27.56
+     - 24.87
+     - 29.68
    * - Core, input-referred (EA, X stage and bias)
-     - 14.05
+     - 14.04
      - 15.10
-     - 14.43
+     - 14.42
    * - Rx1
-     - 8.98
+     - 8.97
      - 9.15
-     - 8.95
+     - 8.94
    * - vcm
      - 6.96
-     - 7.12
-     - 7.15
+     - 7.13
+     - 7.14
    * - Rz
-     - 4.38
-     - 4.41
-     - 4.47
+     - 4.23
+     - 4.24
+     - 4.30
    * - 10 kohm source
      - 1.08
-     - 1.05
+     - 1.04
      - 1.15
    * - In all (model / transistors)
-     - 34.10 / 34.30
-     - 32.42 / 32.73
-     - 36.18 / 36.37
+     - 33.24 / 33.44
+     - 31.62 / 31.91
+     - 35.21 / 35.42
 
 Before the vcm reference was filtered and its buffer made quieter, vcm gave
 28.7 of 44.3 uVrms at tt and the dynamic range was 69.7 to 70.9 dB. The third
@@ -756,7 +805,7 @@ current is now the largest share, and it falls only with less current noise in
 the eight Z devices, which share the X pair's gates and so trade against the
 loop's speed. The noise bench on the transistors itemises only the resistors
 (ngspice gives no per-device noise for the kit's transistors): Rx1 9.0 uV, Rz
-4.3 uV and the source 1.1 uV at tt, which agree with the model's shares.
+4.2 uV and the source 1.1 uV at tt, which agree with the model's shares.
 
 THD over 32 samples
 -------------------
@@ -808,8 +857,15 @@ Limitations
 -----------
 
 - trim_step is unmet and out of reach: a linear six-bit bank that spans the
-  kit's R C spread of 1.70 takes its largest step, 1.2 %, between codes 0 and
-  1. Three banks are recorded in ``doc/attempts/``.
+  kit's R C spread of 1.70 and the drawn banks' own wiring takes its largest
+  step, 1.29 %, between codes 0 and 1. Three banks are recorded in
+  ``doc/attempts/``.
+- Magic's extraction adds about 8.4 fF between the plates of every MIM unit,
+  which the device model already holds, so the banks simulate 4.6 % high and
+  the fixed part is centred on that. On silicon f0 would sit about 2.3 %
+  higher at a given code. The trim takes it up, but the unloaded trim at fast
+  would then need about four codes more than the 59 it uses (own item
+  mim_extraction).
 - Under mismatch the gain at 1 kHz spreads by -0.33 to +0.49 dB and THD at 1
   kHz reaches -44.0 dB over the sign-off run's samples (own rows
   gain_1k_mismatch and thd_mismatch, out of reach after three recorded
@@ -817,9 +873,9 @@ Limitations
   turns the common-mode swing into a moving offset. See `THD over 32 samples`_.
 - The conveyor's current gain -Iz/Ix is 1.025 to 1.053 (own row current_gain,
   out of reach after three recorded attempts), so bp sits 0.8 to 1.0 dB high
-  at f0, and at two crossings of the corners' ranges 1.0 to 1.3 dB (own item
-  crossings_bp_gain). Under mismatch it reads -0.09 to +1.80 dB over the
-  sign-off run's eight samples a corner (extracted core), and 10 of the 24 are over +1 dB (own row
+  at f0, and at ff with res and cap high 1.24 dB (own item
+  crossings_bp_gain). Under mismatch it reads -0.13 to +1.73 dB over the
+  sign-off run's eight samples a corner (extracted), and 8 of the 24 are over +1 dB (own row
   bp_gain_f0_mismatch, out of reach after three recorded attempts). The
   second release's run read 0.26 to 0.94 dB: the vcm filter's new devices
   come before the core in the netlist and change the order of the draws, and
@@ -831,13 +887,12 @@ Limitations
 - The X loop at slow reaches 48.2 to 51.5 dB at 1 kHz and a crossover of 67 to
   103 kHz, short of the architecture's 55 dB and 0.5 MHz (own item
   x_loop_targets).
-- At ss with res and cap low, 1.2 V and 0 C (a crossing outside the three
-  corners), the trim with no load on lp runs out of codes and gives up to 8177
-  Hz (own item crossings_bank_end).
 - The supply current is about 44 uA at fast, over the 40 uA that the
   specification sets at tt.
-- The dynamic range on the model is 71.84 dB at fast against the 72 dB stretch
-  row, and the model's noise is 0.52 to 0.93 % under the transistors'.
+- The model's noise is 0.58 to 0.92 % under the transistors' (own item
+  model_noise_agreement), against the 0.5 % that the dynamic range asks of
+  it; the dynamic range on the model meets its 72 dB stretch row with 72.08 dB
+  at fast.
 - The vcm reference's filter node sits behind the filter's resistance, 1.0 to
   2.1 Gohm over the corners (1 / (2 pi fc C) from the measured corners and the
   capacitor, about 20 pF, scaled at each corner as the bank's unit). Leakage there is not in the models.
@@ -857,8 +912,8 @@ Limitations
   the node and bypasses the filter while it lasts, and vcm then follows trip.
   This was not simulated as a transient.
 - The error amplifier is class AB: with 400 mVpp at lp at 1 kHz the supply
-  current rises to 41.65, 30.95 and 52.35 uA at tt, slow and fast (stretch row
-  idd_signal, 40 uA, unmet at tt and fast, sign-off run, extracted core; see
+  current rises to 41.66, 30.95 and 52.35 uA at tt, slow and fast (stretch row
+  idd_signal, 40 uA, unmet at tt and fast, sign-off run, extracted; see
   `Supply current and rejection`_).
 - The model treats its noise sources as uncorrelated, and reads the core with Y
   and Z at the vcm level, so it holds for small signals only.

@@ -88,6 +88,19 @@ Band-pass load and the bank's window
    vcm filter went in). The bank's fixed part was not re-centred: removing one fixed unit
    would move every code up by one, and the unloaded trim at fast already uses
    code 63, while the loaded trim at slow keeps two codes in hand.
+   On the drawn banks the fixed part was re-centred on the extraction, from
+   77 to 69 units (Passive leaves drawn, below).
+
+C1's plates on vss
+   The architecture (Layout) faces the metal3 plates of both banks to lp. On
+   the drawn bank that puts 845 fF of top shunt on lp twice, which lifted
+   bp's gain at f0 at fast to 1.18 dB. C1 now faces its plates to vss, so lp
+   carries C1's bottom shunt and C1z's top shunt. No metal3 plate sits on Z.
+
+Z balance capacitor
+   biquad_lp holds one 0.1 pF MIM unit from Z to vss, which the plan does not
+   have. It offsets the banks' larger shunt on lp, which would otherwise hold
+   bp's gain at f0 at 1.01 dB at fast (Passive leaves drawn, below).
 
 Conveyor core layout
 --------------------
@@ -858,6 +871,67 @@ and 8176.9 Hz at 1.2 and 1.4 V, still over 8160 Hz at 1.4 V. The own row
 passives (code 0) and 1.005 dB at ss at 1.4 V, because the current gain's
 error rides on bp's gain. Both cases are listed as open.
 
+With the drawn banks and resistors, ``make crossings`` ran again on the
+circuits and benches of commit 4240b59 (extracted core, banks and resistors,
+schematic bias cells, nominal sample, 73 s on eight cores). Every bench ran at
+every crossing, and the trim lands on these codes with 1 pF on lp and with
+none:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_1v4
+     - fast_1v2
+     - ss_passives_low
+     - ff_passives_high
+   * - f0 at code 27, 27 C and 1.3 V (Hz)
+     - 6195.2
+     - 10229
+     - 10420
+     - 6085.7
+   * - Trimmed code, loaded and with no load
+     - 3 and 6
+     - 56 and 59
+     - 59 and 62
+     - 2 and 4
+   * - f0 held at the crossing (Hz)
+     - 8158.9
+     - 7809.4
+     - 8019.9
+     - 7828.8
+   * - Q at the crossing
+     - 0.7412
+     - 0.7235
+     - 0.7370
+     - 0.7453
+   * - f0 with no load, 1.2 and 1.4 V (Hz)
+     - 7939.9, 7959.6
+     - 7993.6, 8005.2
+     - 7965.2, 8001.4
+     - 8023.9, 8033.2
+   * - bp's gain at f0 (dB)
+     - 0.944
+     - 0.769
+     - 0.535
+     - 1.238 (missed)
+   * - X loop, vcm buffer and vinv follower margins (degrees)
+     - 73.3, 84.5, 78.4
+     - 67.0, 75.1, 80.3
+     - 74.5, 80.3, 180 (no crossover)
+     - 67.6, 73.9, 75.8
+   * - Start-up, 1 us and 1 ms ramps, and wake (us)
+     - 27.1, 4.9, 52.5
+     - 8.4, 0, 19.6
+     - 21.1, 18.8, 35.2
+     - 19.3, 0, 30.6
+
+The fixed part, centred on the extracted banks, now leaves the unloaded trim
+at ss with low passives one code in hand (code 62, 8001.4 Hz at 1.4 V), so
+that crossing, open since the first circuit, is met. bp's gain at ff with high
+passives is the one miss left, 1.238 dB at code 2, listed as before; at ss at
+1.4 V it is now 0.944 dB.
+
 Band-pass output, enable and dynamic range
 ------------------------------------------
 
@@ -1215,6 +1289,107 @@ rail at every corner (a run with the schematic core, not kept) showed the X
 stage's driver and the rail replica flat under the tone, so the excess is the
 error amplifier's. The row stays unmet at tt and fast and gates nothing.
 
+Passive leaves drawn
+--------------------
+
+The bank and the resistor strings are now drawn, each by its own Magic script
+in the style of the core's (``layout/trim_bank.tcl`` and
+``layout/filter_res.tcl``), and every bench of ``signoff/biquad.toml`` runs
+on the extracted core, banks and resistors. The three typed schematics
+(ccii_ea, trim_bank and filter_res) share one writer, ``xschem/sheet.py``.
+Regenerating ccii_ea from it changed only how nrd and nrs are written; LVS of
+the core still matches.
+
+One switch set a unit
+   The bank's units are spread over the array, so one switch a bit can't sit
+   beside its units. Every switched unit now has its own two pass gates and two
+   holds at the old unit sizes, entered in the schematic as unit instances
+   before the drawing, since the kit bins its models by width and LVS would
+   merge a row of units into one device. On the schematic this raised part
+   5's peak series resistance from 2.67 to 3.12 kohm and its phase error from
+   45 to 52 mdeg, and each plate's shunt at code 63 from 176 to 221 fF
+   (``bankcap``, tt). The rows were closed again on that schematic before
+   the drawing: span 1.744 to 1.751, largest step 1.182 to 1.192 %, unloaded
+   f0 7954 to 8038 Hz and bp's gain at f0 0.82 to 0.97 dB (``trim`` and
+   ``bank`` at tt, slow and fast, nominal sample, extracted core).
+
+Extracted banks moved the window and bp's gain
+   The first drawn bank (77 fixed units, both banks facing their metal3
+   plates to lp) extracted at 14.74 pF at code 0 against 14.05 pF on the
+   schematic, with 845 fF of shunt on top and 322 fF on bot against 44 fF of
+   junctions. On the macro f0 at code 27 fell from 7848 to 7172 Hz at tt,
+   code 0 gave only 7547 Hz at slow, and bp's gain at f0 rose to 1.18 dB at
+   fast (``trim`` and ``bank`` at the three corners, nominal sample). Four
+   changes, in this order, brought it back:
+
+   * C1 faces its metal3 plates to vss. Its top shunt then sits on vss
+     where it does nothing, and lp sees C1's bottom shunt instead. bp's gain
+     at fast fell to 1.05 dB. C1z keeps its plates on lp, so no metal3
+     plate sits on Z.
+   * The bank's wiring was cut. Its vcm and bit lines moved away from top,
+     switched units are grouped in runs so the bit lines pass under few fixed
+     plates, and lines end at their last tap. At tt the top shunt at code 0
+     fell from 845 to 570 fF and bot's from 322 to 302 fF (``bankcap`` on
+     ``signoff/trim_bank.toml``). About 240 fF of top's is the fixed plates'
+     own substrate capacitance, and bot climbs to metal5 in every row pair.
+   * The fixed part was re-centred on the extraction, from 77 to 69 units.
+     The trim then lands on code 3 at slow and 56 at fast with 1 pF on lp,
+     and 6 and 59 with none (``trim``, nominal sample, sign-off run of
+     commit 4240b59). Each unit is now 1.45 % of the fixed part, so the largest step
+     grew to 1.29 % (``trim_step``, already out of reach).
+   * bp's gain at fast was still 1.012 dB. The banks' shunts put 0.87 pF on
+     lp against 0.30 pF on Z, and lp's capacitance lifts bp's gain while Z's
+     lowers it. A fixed 0.1 pF MIM unit from Z to vss (``z_balance`` in
+     biquad_lp, its metal3 plate on vss) brings it to 0.981 dB. 50 fF gave
+     0.995 dB (``trim`` at fast, nominal sample, a scratch copy of the tree).
+
+MIM units read high in Magic's extraction
+   A lone 9.4 um cap_mim_m3_1 unit drawn by the kit's generator extracts
+   8.44 fF between its own plates beside the device (Magic with the kit's
+   magicrc, ``extract all`` and ``ext2spice cthresh 0``; a one-cell script
+   run here, not kept). That is the overlap of the unit's metal4 patch on its
+   metal3 plate, which the MIM model already holds, so every extracted unit
+   reads 4.6 % high. The fixed part is centred on the extraction as signed
+   off, so on silicon f0 would sit about 2.3 % higher at a given code. The
+   trim takes that up, but the unloaded trim at fast would then need about
+   four codes more than its 59. The case is listed in ``signoff/pending``
+   (``mim_extraction``) as a matter of the extraction, not of the design.
+
+Resistor row
+   Rx1's 8 and Rz's 16 units sit in one row of 26 res_high_po units at a
+   1.89 um pitch, Z X Z eight times with a dummy at each end, so both strings
+   share a centroid. The series joins alternate between the top and bottom
+   heads, on tracks above and below the row. Rz over Rx1 is 1.9982 to
+   2.0008 over the three corners and eight samples (``res_ratio`` on the
+   extracted leaf, ``signoff/filter_res.toml``), and the extraction reads the
+   same 702.4 and 1404.7 kohm as the schematic at tt. The skipped-segment
+   fault now lives in the layout script (R37 of the design review).
+
+Sign-off time on the drawn banks
+   The first full ``signoff run signoff/biquad.toml`` on the drawn leaves took
+   66 minutes on eight cores (47 for the rows, 20 for the faults), where the
+   whole of ``.ci/run`` had taken 15 minutes on commit 85ae0bd. Each bank's extraction holds 522 devices and about 1,600
+   wiring capacitors, and the macro's operating point, which every AC sweep
+   of the trim starts with, fell from Newton to gmin stepping at a cold
+   start: 7 s a point against 1.5 s with the old bank. ``benches/fixture.spice``
+   now gives ngspice start guesses for the macro's main nodes (the running
+   state at 1.3 V). Newton then converges at once in 9 of 10 runs tried, the
+   point takes 0.3 to 0.6 s, and vcm, lp and bp move by under 30 uV. A nominal
+   trim run now takes 8 to 43 s against about 90 s (``trim`` at tt, slow and
+   fast, the longest at slow, where the guesses help least), and trimmed f0
+   moves by under 0.3 Hz.
+   ``.ci/run`` on a clean clone of commit 4240b59, empty HOME, eight cores,
+   then took 1885 s (31 min 25 s): 1252 s for the macro's rows and 246 s for
+   its faults. That is just over the 30 minutes aimed at; most of what is
+   left is the trim's AC sweeps and the THD transients on the larger
+   netlist, and the guesses do less at slow than at tt and fast.
+
+Noise shares of the strings
+   Extraction numbers the leaf's inner nets and devices, so ``noise`` can no
+   longer tell Rx1 from Rz by instance name. It reads the simulated netlist
+   and gives each resistor of the leaf to the string whose ports its chain of
+   resistors reaches (x and lp for Rx1, bp and vcm for Rz).
+
 Known limitations
 -----------------
 
@@ -1231,9 +1406,10 @@ Passband gain and THD under mismatch
 
 Q close to its upper limit at slow
    With alpha above 1 (equal Z units, see Alpha 3 to 7 % high) Q reaches
-   0.7794 at slow under mismatch against 0.781 (``trim``, slow sample 1,
-   extracted core, sign-off run). With no mismatch Q is 0.734, 0.754 and 0.730
-   at tt, slow and fast in the same run.
+   0.7744 at slow under mismatch against 0.781 (``trim``, slow sample 3,
+   extracted core, banks and resistors, sign-off run of commit 4240b59; it was
+   0.7794 on the extracted core alone). With no mismatch Q is 0.732, 0.751 and
+   0.728 at tt, slow and fast in the same run.
 
 Saturation over the swing
    Every device of the conveyor core has Vds above Vdsat with Y at vcm and

@@ -293,6 +293,8 @@ datasheet. "Sign-off run" is as above.
      - A slip in a resistor string must move the model and fail a row.
      - fault coverage
      - Planted fault ``rx1_segment_skipped``: one Rx1 segment left hanging.
+       Once the strings were drawn it became ``rx1_unit_shorted``, a strap in
+       their layout script (R37).
      - The model's Rx1 falls from 702 to 615 kohm and its Q rises from 0.732
        to 0.788 (transistors 0.790), code 33 (model bench at tt on a patched
        copy). In the sign-off run it fails ``q``: 0.7625 to 0.8501 over the 24
@@ -386,11 +388,14 @@ The vcm filter across dips, the current under signal, and the drawing in steps
 "Design review of the architecture" (findings R30 to R38) ran the second
 release's circuit through supply dips, short ena pulses, a full-scale tone and
 a DC sweep of vdd, and the figures in the failing cases below are quoted from
-it as it gives them; the last column gives this project's own runs. R30 to R35 are built and covered here. R36 to R38 belong to the
-drawn passive leaves and bias cells, which are not built yet and stay listed in
-``signoff/pending``. "Sign-off run" is ``signoff run`` of both configurations
-named in the datasheet's Characteristics, whose circuits and benches are
-those of commit dd737ce; ``make dips`` ran on that commit.
+it as it gives them; the last column gives this project's own runs. R30 to
+R35 are built and covered here, and R37 and R38 with the drawn passive leaves.
+R36 is built for the bank; the bias cells are not drawn yet and stay listed in
+``signoff/pending``. For R30 to R35 "sign-off run" is ``signoff run`` of both
+configurations on the circuits and benches of commit dd737ce, where ``make
+dips`` also ran (the figures in R30 to R35 are from that run). For R36 to R38
+it is the sign-off run named in the datasheet's Characteristics, on the
+extracted core, banks and resistors, with each leaf's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -480,19 +485,36 @@ those of commit dd737ce; ``make dips`` ran on that commit.
      - bias currents of the drawn cells
      - Devices that will be drawn as units are entered as unit instances
        before drawing.
-     - Not built: the bias cells and the bank are not drawn yet
-       (``signoff/pending``, ``bias_layout`` and ``trim_bank_layout``). The
-       new filter and detector devices are entered as units already.
+     - The bank's switches are entered as one set a unit (378 devices) and
+       the rows were closed again on that schematic before the drawing: span
+       1.744 to 1.751, unloaded f0 7954 to 8038 Hz (``trim`` and ``bank`` at
+       the three corners, nominal sample; design notes, Passive leaves
+       drawn). The drawn bank matches that schematic in LVS
+       (``signoff/trim_bank.toml``, sign-off run). The bias cells are not
+       drawn yet (``signoff/pending``, ``bias_layout``); their new filter
+       and detector devices are entered as units already.
    * - R37
      - The skipped-segment fault patches resistor subcircuits that a drawn
        filter_res would replace.
      - the q fault reaching no bench
-     - The fault moves to the layout script of filter_res.
-     - Not built (``signoff/pending``, ``filter_res``).
+     - filter_res is a drawn leaf, which biquad_lp and the model bench both
+       instance. The fault ``rx1_unit_shorted`` is a metal2 strap over one
+       Rx1 unit in its layout script.
+     - Fault run of the sign-off run: with the strap, Q reads 0.7611 to
+       0.8387 over the corners and eight samples, 17 of 24 over 0.781, so
+       ``rx1_unit_shorted`` is caught by q. The model bench reads the same
+       extracted leaf.
    * - R38
      - Both banks put their metal3 plate on lp; the plan's wish for vss in
        C1 would put C1's switches on lp.
      - f0 on the drawn banks
-     - No metal3 plate sits on Z; C1's plates load lp and count in the fixed
-       part.
-     - Not built (``signoff/pending``, ``trim_bank_layout``).
+     - No metal3 plate sits on Z, and the fixed part is re-centred on the
+       extracted banks (77 to 69 units). With a switch set on both plates of
+       every unit, C1 puts one set on lp whichever way it faces, and the
+       drawn bank's top shunt (570 fF at code 0) is larger than its bottom
+       shunt (302 fF), so C1 faces its plates to vss after all. A 0.1 pF
+       unit on Z balances what lp still carries.
+     - LVS of the drawn bank matches (522 devices, 11 ports) and its own row
+       ``bank_span`` reads 1.9157 to 1.9166 (``signoff/trim_bank.toml``);
+       ``f0_trimmed`` on the extracted banks reads 7952.9 to 8038.2 Hz over
+       every corner, supply and sample (sign-off run). Met.

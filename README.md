@@ -22,16 +22,29 @@ vin ---> Y [ccii_ea] ===> [ccii_xstage] ---> X --Rx1-- lp --+-- C1 [trim_bank] -
 With an ideal conveyor the response is
 lp/vin = 1 / (s^2 C1 C1z Rx1 Rz + s (C1 + C1z) Rx1 + 1), so Q = 0.5 sqrt(Rz/Rx1)
 rests on a resistor ratio and the bank moves f0 alone. Rx1 is eight and Rz
-sixteen segments of one 87.9 kohm res_high_po unit, and each bank is 77 fixed
+sixteen segments of one 87.9 kohm res_high_po unit, and each bank is 69 fixed
 and 63 switched units of one 0.18 pF cap_mim_m3_1 cell. The X stage drives the
 X pair class AB from an inverter on the EA's rail split at its drains, so the
 pair idles at 0.13 to 0.24 uA (operating point of the `xloop` deck, schematic)
 and delivers 3.0 to 8.6 uA either way (`core` bench at the three corners,
-extracted core). The conveyor core is
-drawn (`layout/ccii_core.tcl`, below); the resistors, banks and bias stay
-schematic with estimated wire loads.
+extracted core). The conveyor core, the trim bank and the resistor strings
+are drawn, each by its own Magic script in `layout/`, and simulated from
+their capacitance-only extractions; the bias cells and the top level stay
+schematic, with estimated wire loads for the top level's wires.
+
+| Drawn leaf | Size | Area | Own row, worst figure |
+|---|---|---|---|
+| ccii_core | 363 x 120 um | 43,573 um2 | X-loop phase margin, 58.6 degrees (at least 50) |
+| trim_bank (C1 and C1z) | 203 x 168 um | 34,124 um2 | capacitance at code 63 over code 0, 1.916 (at least 1.70) |
+| filter_res | 53 x 394 um | 20,895 um2 | Rz over Rx1, 1.9982 to 2.0008 (1.99 to 2.01) |
+
+Each is DRC clean in the kit's KLayout and Magic decks and matches its
+schematic in LVS, in its own configuration of the sign-off run named under
+Results.
 
 ![Conveyor core layout](doc/ccii_core.png)
+
+![Trim bank layout](doc/trim_bank.png) ![Resistor strings layout](doc/filter_res.png)
 
 The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions,
 the trim procedure, every row with its worst figure, corner, source and run, the
@@ -56,7 +69,7 @@ therefore do not apply, and the project has none.
 
 With ena high the macro filters. With ena low bias_gen and inv_bias stop,
 nbias, vinv and vcm are held at vss, the conveyor carries nothing and the
-macro draws leakage only (24 nA at most, at fast with every trim bit high;
+macro draws leakage only (25 nA at most, at fast with every trim bit high;
 `idd_off`). When ena rises the bias starts as at power-up and settles within
 55 us (`wake`). The trim pins keep their code in both modes, so no new trim is
 needed after a wake.
@@ -68,8 +81,8 @@ more than about 19 mV (n Ut ln 2, by design), as in a supply dip or sag, and
 the timer opens it again once they agree. After dips to 0.3 and 0.5 V and sags
 to 0.7 and 0.9 V, vcm is back within 0.088 mV 3 ms after the supply returns
 (`dip_recovery`, limit 2 mV). The figures of these two paragraphs, but the
-last, are from the sign-off run named under Results (extracted core, bias
-cells as schematics). A sag to 1.1 V for 10 ms parts trip and the node by
+last, are from the sign-off run named under Results (extracted core, banks
+and resistors, bias cells as schematics). A sag to 1.1 V for 10 ms parts trip and the node by
 less than the detector's threshold, and leaves vcm 4.97 mV off at tt after 3
 ms (`make dips` on commit dd737ce, schematic bias cells; the datasheet's
 Supply dips).
@@ -77,52 +90,56 @@ Supply dips).
 ## Results
 
 Every figure below is from `signoff run signoff/biquad.toml` and `signoff run
-signoff/ccii_core.toml` as `.ci/run` ran them on a clean clone of commit
-3f7025a, whose circuits and benches are those of this commit (`spec/table.md` and `spec/values.csv`
-in `build/signoff/biquad/` and `build/signoff/ccii_core/`), over the corners tt
+signoff/ccii_core.toml` (and the configurations of the drawn bank and
+resistors for their own rows) as `.ci/run` ran them on a clean clone of commit
+4240b59, whose circuits and benches are those of this commit (`spec/table.md`
+and `spec/values.csv` in `build/signoff/biquad/` and
+`build/signoff/ccii_core/`), over the corners tt
 (1.3 V, 27 C), slow (ss, res and cap high, 1.2 V, 0 C) and fast (ff, res and
 cap low, 1.4 V, 70 C), unless the row names another run. "Extracted" means that
-the conveyor core is Magic's capacitance-only extraction of the drawn layout
-while the bias cells, banks and resistors are their schematics with junction
-areas and estimated wire loads; every bench of both configurations runs that
-way. Open rows are listed with their reasons in `signoff/pending`.
+the conveyor core, both banks and the resistor strings are Magic's
+capacitance-only extractions of their drawn layouts, while the bias cells are
+schematics with junction areas and the top level's wires carry estimated
+loads; every bench of the macro's configuration runs that way. The sign-off
+command's own table says "schematic" for these runs, because the bias cells
+are schematics. Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Measured | Status |
 |---|---|---|---|
-| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7951.0 to 8028.2 Hz | met, extracted |
-| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7761.3 to 8150.4 Hz | met, extracted |
-| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.713 to 0.778 | met, extracted |
-| Gain at 1 kHz, every corner | -0.3 to 0.3 dB | 0.010 to 0.020 dB | met, extracted |
+| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7952.9 to 8038.2 Hz | met, extracted |
+| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7762.5 to 8142.7 Hz | met, extracted |
+| Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.712 to 0.774 | met, extracted |
+| Gain at 1 kHz, every corner | -0.3 to 0.3 dB | 0.007 to 0.018 dB | met, extracted |
 | Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.33 to +0.49 dB | open, out of reach after three recorded attempts, extracted |
-| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -68.1 to -59.4 dB | met, extracted |
+| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -68.2 to -59.8 dB | met, extracted |
 | THD at 1 kHz, every corner and 4 samples (own row) | -54 dB at most | -54.2 to -44.0 dB | open, out of reach after three recorded attempts, extracted |
-| THD, 400 mVpp out at 4 kHz (own stretch row) | -54 dB at most | -40.8 to -38.1 dB | unmet, stretch, extracted |
-| Output noise at lp, 100 Hz to 8 kHz | 60 uVrms at most | 32.7 to 36.4 uVrms | met, extracted |
+| THD, 400 mVpp out at 4 kHz (own stretch row) | -54 dB at most | -41.1 to -38.5 dB | unmet, stretch, extracted |
+| Output noise at lp, 100 Hz to 8 kHz | 60 uVrms at most | 31.9 to 35.4 uVrms | met, extracted |
 | X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 58.6 to 85.4 degrees | met, extracted |
 | X-loop phase margin of the drawn core alone (pm_core), 4 samples | 50 degrees at least | 58.6 to 85.4 degrees | met, extracted; DRC clean in KLayout and Magic, LVS match |
 | Supply current at tt, idle, ena high | 40 uA at most | 32.05 uA | met, extracted |
-| Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.741 to 1.746 | met, schematic banks |
-| Largest trim step, codes 0 to 1 | 1 % at most | 1.183 to 1.192 % | unmet, out of reach after three recorded banks |
-| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 25.1 dB | met, extracted |
-| Rejection, untrimmed, every corner | 16 dB at least | 20.7 to 29.4 dB | met, extracted |
+| Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.809 to 1.812 | met, extracted |
+| Largest trim step, codes 0 to 1 | 1 % at most | 1.282 to 1.285 % | unmet, out of reach after three recorded banks |
+| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 25.0 dB | met, extracted |
+| Rejection, untrimmed, every corner | 16 dB at least | 20.8 to 29.1 dB | met, extracted |
 | Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 32.7 us | met, extracted |
 | Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.488 to 0.519 V | met, extracted |
 | vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 74.9 and 76.6 degrees at worst | met, extracted |
-| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7955.6 to 8013.9 Hz | met, extracted |
-| bp gain at f0, every corner (own row) | -1 to +1 dB | 0.82 to 0.98 dB | met, extracted |
-| bp gain at f0, every corner and 8 samples (own row) | -1 to +1 dB | -0.09 to +1.80 dB | open, out of reach after three recorded attempts, extracted |
-| bp noise, 100 Hz to 8 kHz (own row) | 125 uVrms at most | 92.9 to 109.3 uVrms | met, extracted |
-| bp THD, 400 mVpp at f0 (own stretch row) | -54 dB at most | -31.9 to -28.4 dB | unmet, stretch, extracted |
+| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7939.9 to 8013.0 Hz | met, extracted |
+| bp gain at f0, every corner (own row) | -1 to +1 dB | 0.77 to 0.98 dB | met, extracted |
+| bp gain at f0, every corner and 8 samples (own row) | -1 to +1 dB | -0.13 to +1.73 dB | open, out of reach after three recorded attempts, extracted |
+| bp noise, 100 Hz to 8 kHz (own row) | 125 uVrms at most | 92.2 to 108.6 uVrms | met, extracted |
+| bp THD, 400 mVpp at f0 (own stretch row) | -54 dB at most | -32.1 to -28.5 dB | unmet, stretch, extracted |
 | Current gain -Iz/Ix at 1 kHz (own row) | 0.99 to 1.01 | 1.025 to 1.053 | open, out of reach after three recorded attempts, extracted |
-| Supply current with ena low, code 63 (own row) | 100 nA at most | 0.39 to 24.2 nA | met, extracted |
+| Supply current with ena low, code 63 (own row) | 100 nA at most | 0.93 to 24.86 nA | met, extracted |
 | Wake from ena rising (own row) | 200 us at most | 18.3 to 54.9 us | met, extracted |
-| Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.065 to 0.178 % | met, model and extracted |
-| Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 8002.1 to 8024.4 Hz | met, model and extracted |
-| Model against transistors on bp gain at f0 (own row) | 0.3 dB at most | 0.021 to 0.025 dB | met, model and extracted |
+| Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.294 to 0.354 % | met, model and extracted |
+| Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 7980.2 to 8029.4 Hz | met, model and extracted |
+| Model against transistors on bp gain at f0 (own row) | 0.3 dB at most | 0.014 to 0.018 dB | met, model and extracted |
 | Corner of the vcm filter, trip to vcm, gmin 1e-15 (own row) | 1.5 to 15 Hz | 3.27 to 9.18 Hz | met, schematic bias cells |
 | vcm error 3 ms after four dips and sags of vdd (own row) | 2 mV at most | 0.015 to 0.088 mV | met, schematic bias cells |
 | Supply current with 400 mVpp at lp at 1 kHz (own stretch row) | 40 uA at most | 30.95 to 52.35 uA | unmet at tt and fast, stretch, extracted |
-| Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 71.84 to 72.79 dB | unmet at fast (71.84 dB), met at tt and slow, stretch, model |
+| Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 72.08 to 73.01 dB | met, stretch, model |
 
 The X loop at slow, the worst of Y at vcm and vcm +/- 0.25 V, reaches 48.2 to
 51.5 dB at 1 kHz, 24.8 to 28.2 dB at 4 kHz and a crossover of 67 to 103 kHz over
@@ -130,8 +147,8 @@ four samples (extracted, `xloop` in the sign-off run), short of the
 architecture's 55 dB, 40 dB and 0.5 MHz; `doc/design_notes.rst` gives the
 reasons and the three attempts.
 
-At tt the untrimmed filter sits at 7858 Hz at the nominal code 27. The trim
-picks code 25, which gives 8002 Hz with Q 0.7335, 0.015 dB at 1 kHz and 0.88
+At tt the untrimmed filter sits at 7827 Hz at the nominal code 27. The trim
+picks code 25, which gives 7980 Hz with Q 0.7316, 0.012 dB at 1 kHz and 0.85
 dB at bp at f0 (`trim` bench at tt in the same run). The plot below is from
 `make response` in the same CI run.
 
@@ -147,10 +164,10 @@ against 32 kHz rejection from power-up, and plots the trimmed response as
     make response
 
 The second is the test command. It builds every netlist from the xschem sources
-and the conveyor core's layout from its Magic script, runs the project's own
+and the drawn leaves' layouts from their Magic scripts, runs the project's own
 tests (the response fit, the tone and THD measurement, the trim procedure, the
 readers behind the datasheet's curves and the generated schematics), then the
-whole sign-off of the drawn core and of the macro:
+whole sign-off of each drawn leaf and of the macro:
 
     make test
 
@@ -209,12 +226,12 @@ under -54 dB to `build/thd_records/summary.md`; the datasheet gives the figures.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: ccii_ea, ccii_xstage, ccii_zmirror, bias_gen, inv_bias and trim_bank (typed out by `gen_trim_bank.py`) |
+| `xschem/` | leaf cells: ccii_ea, ccii_xstage, ccii_zmirror, bias_gen, inv_bias, trim_bank and filter_res; ccii_ea, trim_bank and filter_res are typed out by `gen_ccii_ea.py`, `gen_trim_bank.py` and `gen_filter_res.py` through the shared writer `sheet.py` |
 | `spice/` | ccii_core and biquad_lp, the levels above the leaf cells |
-| `layout/` | the Magic Tcl script that draws ccii_core (`make layout`, and `make picture` for `doc/ccii_core.png`) |
+| `layout/` | the Magic Tcl scripts that draw ccii_core, trim_bank and filter_res (`make layout`, and `make picture` for `doc/ccii_core.png`, `doc/trim_bank.png` and `doc/filter_res.png`) |
 | `benches/` | ngspice decks, the Python benches that trim first, the model bench, and the ngspice session and bench fixture they share |
 | `model/` | the error-and-noise model (conveyor, bank and filter), its parameters from block runs, the response fit, the trim procedure, and the tone and THD measurement |
-| `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the open items |
+| `signoff/` | the sign-off configurations (the macro, and each drawn leaf alone), the locked limits and the open items |
 | `doc/` | datasheet, trim records, design review, design notes, the attempt records of the rows that stay out of reach (`doc/attempts/`), and plots with their scripts |
 | `tests/` | unit tests, and the planted faults in `tests/faults/` |
 
@@ -229,15 +246,16 @@ and mismatch sample.
 
 The trim bench prints f0 at the nominal code before the trim and at the chosen
 code after it, both at 27 C and 1.3 V, with 1 pF on lp and 0.2 pF on bp.
-Over eight mismatch samples in the sign-off run (extracted core):
+Over eight mismatch samples in the sign-off run (extracted core, banks and
+resistors):
 
 | Corner | Before trim, code 27 | After trim |
 |---|---|---|
-| tt | 7830 to 7900 Hz (31.5 Hz sigma) | 7965 to 8015 Hz (16.2 Hz sigma) |
-| slow | 6142 to 6200 Hz (26.1 Hz sigma) | 7963 to 8019 Hz (15.9 Hz sigma) |
-| fast | 10340 to 10430 Hz (39.0 Hz sigma) | 7988 to 8023 Hz (12.1 Hz sigma) |
+| tt | 7800 to 7866 Hz (29.5 Hz sigma) | 7968 to 8032 Hz (21.9 Hz sigma) |
+| slow | 6172 to 6226 Hz (24.9 Hz sigma) | 7964 to 8023 Hz (18.7 Hz sigma) |
+| fast | 10197 to 10278 Hz (35.9 Hz sigma) | 7971 to 8011 Hz (11.3 Hz sigma) |
 
-After the trim the spread is set by the code step of about 1.2 %, since each
+After the trim the spread is set by the code step of about 1.3 %, since each
 sample lands on its own code.
 
 The model bench runs the same procedure on the error-and-noise model, whose
@@ -258,11 +276,12 @@ band-pass output, with bp's 0.2 pF load on it. The model bench
 (`benches/model_bench.py`) takes every parameter from runs of the blocks at the
 corner, prints them beside the transistors' f0, Q, gain, bp's gain at f0 and
 noise, prints each noise share, and gives the rows model_f0, model_trim,
-model_bp and dynamic_range. The planted fault `rx1_segment_skipped` moves the
-model's Rx1 and Q and fails q, and `kick_switch_on_disable`, the start-up kick's
+model_bp and dynamic_range. The planted fault `rx1_unit_shorted`, a metal2
+strap over one Rx1 unit in the resistors' layout script, moves the model's Rx1
+and Q and fails q, and `kick_switch_on_disable`, the start-up kick's
 series switch driven from the wrong level, fails wake.
 
-At tt the model's 34.1 uVrms at lp (transistors 34.3 uVrms) splits into the Z
-current 28.6 uV, the error amplifier 14.1 uV, Rx1 9.0 uV, vcm 7.0 uV, Rz 4.4
+At tt the model's 33.2 uVrms at lp (transistors 33.4 uVrms) splits into the Z
+current 27.6 uV, the error amplifier 14.0 uV, Rx1 9.0 uV, vcm 7.0 uV, Rz 4.2
 uV and the source 1.1 uV (model bench, sign-off run). Before the vcm reference
 was filtered, vcm gave 28.7 uV of 44.3 uV.
