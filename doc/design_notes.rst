@@ -1343,6 +1343,27 @@ Extracted banks moved the window and bp's gain
      biquad_lp, its metal3 plate on vss) brings it to 0.981 dB. 50 fF gave
      0.995 dB (``trim`` at fast, nominal sample, a scratch copy of the tree).
 
+Bank layout on the way
+   Each of these was met while drawing the bank and mended before the cell
+   passed (``signoff run signoff/trim_bank.toml`` after each fix):
+
+   * The first plan put all six switches under the plate, with 4.7 um
+     risers to the channel, and bot's shunt read 378 fF at code 0. Both switch
+     groups moved to the channel edge, so bot and u_bot rise straight into
+     it (322 fF, before the wiring cuts above).
+   * Magic's DRC gave 80 diff/tap.10 errors where the n-well band ended
+     exactly at the n-tap strip. The band now runs 0.3 um past the strip.
+   * LVS found 126 pass-gate sources off top, because the top-side group's
+     metal2 lines ended on the top line without a via1. Every line that ends
+     on another now gets a via1.
+   * top and vcm ran side by side 0.2 um apart through every row, 226 fF of
+     coupling; 0.4 um apart it was 174 fF, and with vcm moved below the bit
+     lines 16 fF.
+   * Tries that did not help were dropped: the top line below the bit lines
+     (top's shunt up 11 fF at code 0), bit lines 0.8 um lower (up 26 fF at
+     code 63), metal3 fill between fixed plates (up 4.6 fF) and top fed from
+     both sides (4 fF for about 750 um2).
+
 MIM units read high in Magic's extraction
    A lone 9.4 um cap_mim_m3_1 unit drawn by the kit's generator extracts
    8.44 fF between its own plates beside the device (Magic with the kit's
@@ -1361,7 +1382,8 @@ Resistor row
    share a centroid. The series joins alternate between the top and bottom
    heads, on tracks above and below the row. Rz over Rx1 is 1.9982 to
    2.0008 over the three corners and eight samples (``res_ratio`` on the
-   extracted leaf, ``signoff/filter_res.toml``), and the extraction reads the
+   extracted leaf, ``signoff/filter_res.toml``, sign-off run of commit
+   4240b59), and the extraction reads the
    same 702.4 and 1404.7 kohm as the schematic at tt. The skipped-segment
    fault now lives in the layout script (R37 of the design review).
 
