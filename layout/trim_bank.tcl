@@ -25,19 +25,20 @@ set bits 6
 # ports in the schematic's order
 set ports {vdd vss vcm top bot b0 b1 b2 b3 b4 b5}
 
+# unit capacitor side (um)
+set unit_side 9.4
+
 # array plan (um). Rows come in pairs facing a shared bot channel, 13 um apart so that
-# its metal3 pads clear both rows' capm by 1.34 um; pairs sit 11 um apart, the kit's own
-# array pitch. Odd rows are the even rows turned through 180 degrees.
-set column_pitch 12.46
+# its metal3 pads clear both rows' capm by 1.34 um. Columns, and pairs, leave 1.2 um between
+# metal3 plates (capm.2b). Odd rows are the even rows turned through 180 degrees.
 set channel_pitch 13.0
-set pair_pitch 24.0
+set plate_gap 1.2
 
 # per-unit plan in the frame of an even row, from the unit centre (um): the bot channel at +6.5
-# with the vdd rail and n-well under it, the substrate rail at -5.5, and between them two rows of
+# with the vdd rail and n-well under it, the substrate rail halfway to the next pair, and between them two rows of
 # switches, the top line, the bit lines and the vcm line. The top line is narrow and the bit lines
 # keep a micron below it, since every femtofarad between top and another net loads the filter's lp.
 set channel_y 6.5
-set rail_y -5.5
 set pfet_y 5.25
 set nfet_y 3.7
 set well_y 4.45
@@ -219,12 +220,43 @@ foreach kind {pass_n hold pass_p inverter_n inverter_p} {
     set gate_box($kind) [list [lindex $gate 1] [lindex $gate 3]]
 }
 
-# unit capacitor: capm, plate and capm contact patch
-set cap_cell [generate sky130_fd_pr__cap_mim_m3_1 capacitor w 9.4 l 9.4 nx 1 ny 1 bconnect 0 tconnect 0]
-lassign [layer_box $cap_cell mimcap -50 -50 50 50] capm_x1 capm_y1 capm_x2 capm_y2
-lassign [layer_box $cap_cell metal3 -50 -50 50 50] plate_x1 plate_y1 plate_x2 plate_y2
-lassign [layer_box $cap_cell metal4 -50 -50 $capm_x2 50] patch_x1 patch_y1 patch_x2 patch_y2
-lassign [layer_box $cap_cell metal4 $capm_x2 -50 50 50] stub_x1 - stub_x2 -
+# unit capacitor from the kit's generator: capm, plate and the plate's stub
+set kit_cell [generate sky130_fd_pr__cap_mim_m3_1 capacitor w $unit_side l $unit_side nx 1 ny 1 bconnect 0 tconnect 0]
+lassign [layer_box $kit_cell mimcap -50 -50 50 50] capm_x1 capm_y1 capm_x2 capm_y2
+lassign [layer_box $kit_cell metal3 -50 -50 50 50] plate_x1 plate_y1 plate_x2 plate_y2
+lassign [layer_box $kit_cell metal4 $capm_x2 -50 50 50] stub_x1 - stub_x2 -
+set column_pitch [expr {$plate_x2 - $plate_x1 + $plate_gap}]
+set pair_pitch [expr {$channel_pitch + $plate_y2 - $plate_y1 + $plate_gap}]
+set rail_y [expr {($channel_pitch - $pair_pitch) / 2}]
+if {$capm_y2 + 1.34 + 0.3 > $channel_y} {error "channel pads are closer than 1.34 um to capm"}
+
+# The generator covers capm with one contact and a metal4 patch. Magic then counts the patch's overlap
+# on the metal3 plate, 8.4 fF a unit, which capm screens on silicon and the MIM model already holds.
+# So each unit gets one small contact at the capm edge facing the channel instead, under the metal4
+# riser that its kind needs: bot's via4 for a fixed unit, the u_bot stack for a switched unit or a dummy.
+set contact_half 0.3
+set contact_height 1.0
+set contact_y2 [expr {$capm_y2 - 0.2}]
+set contact_y1 [expr {$contact_y2 - $contact_height}]
+set bot_pad_x $bot_group_x
+set plate_pad_x [expr {$bot_group_x + $plate_stack_dx}]
+
+proc unit_cell {name x} {
+    global kit_cell capm_x1 capm_y1 capm_x2 capm_y2 contact_half contact_y1 contact_y2
+    load $kit_cell
+    flatten $name
+    load $name
+    box [grid $capm_x1]um [grid $capm_y1]um [grid $capm_x2]um [grid $capm_y2]um
+    erase mimcc
+    erase metal4
+    paint mimcap
+    rect mimcc [expr {$x - $contact_half}] $contact_y1 [expr {$x + $contact_half}] $contact_y2
+    rect metal4 [expr {$x - $contact_half - 0.005}] [expr {$contact_y1 - 0.005}] \
+        [expr {$x + $contact_half + 0.005}] [expr {$contact_y2 + 0.005}]
+    return $name
+}
+set cap_cell(f) [unit_cell trim_bank_unit_fixed $bot_pad_x]
+set cap_cell(switched) [unit_cell trim_bank_unit $plate_pad_x]
 # the plate's own via2 sits on its stub, half a micron clear of capm
 set stub_x [expr {$capm_x2 + 0.5}]
 
@@ -308,8 +340,6 @@ proc group {x outer inner outer_end inner_end bit} {
 # units; the ring of dummies is rows -1 and rows, columns -1 and columns
 set array_x1 [expr {[column_x -1] + $plate_x1 - 0.6}]
 set array_x2 [expr {[column_x $columns] + $plate_x2 + 0.6}]
-set bot_pad_x $bot_group_x
-set plate_pad_x [expr {$bot_group_x + $plate_stack_dx}]
 for {set row -1} {$row <= $rows} {incr row} {
     set sign [row_sign $row]
     set row_bits($row) {}
@@ -322,11 +352,11 @@ for {set row -1} {$row <= $rows} {incr row} {
             set kind [string index [lindex $plan [expr {$rows - 1 - $row}]] $column]
         }
         set frame [list [column_x $column] [row_y $row] $sign $sign]
-        place $cap_cell 0 0
+        place $cap_cell([expr {$kind eq "f" ? "f" : "switched"}]) 0 0
 
         if {$kind eq "dummy"} {
-            # both plates on vss: capm patch joined to the plate's stub, plate down to the rail
-            rect metal4 [expr {$patch_x2 - 0.1}] [expr {$patch_y1 + 0.4}] [expr {$stub_x1 + 0.1}] [expr {$patch_y2 - 0.4}]
+            # both plates on vss: capm contact joined to the plate's stub, plate down to the rail
+            rect metal4 [expr {$plate_pad_x - $contact_half}] $contact_y1 [expr {$stub_x1 + 0.1}] $contact_y2
             set y [expr {$plate_y1 + 0.5}]
             via2 $stub_x $y
             rect metal2 [expr {$stub_x - 0.13}] $rail_y [expr {$stub_x + 0.13}] $y
@@ -335,11 +365,11 @@ for {set row -1} {$row <= $rows} {incr row} {
         }
 
         if {$kind eq "f"} {
-            # plate on the top line, capm patch up to the bot pad under the channel strip
+            # plate on the top line, capm contact up to the bot pad under the channel strip
             mark $row top $stub_x
             via1 $stub_x $line_y(top) lying
             via2 $stub_x $line_y(top)
-            rect metal4 [expr {$bot_pad_x - 0.59}] [expr {$patch_y2 - 0.1}] [expr {$bot_pad_x + 0.59}] $channel_y
+            rect metal4 [expr {$bot_pad_x - $contact_half}] $contact_y1 [expr {$bot_pad_x + $contact_half}] $channel_y
             via4 $bot_pad_x $channel_y
             continue
         }
@@ -363,7 +393,7 @@ for {set row -1} {$row <= $rows} {incr row} {
         rect metal2 [expr {$inner_x - 0.13}] [expr {$channel_y - 0.13}] $plate_pad_x [expr {$channel_y + 0.13}]
         via2 $plate_pad_x $channel_y
         via3 $plate_pad_x $channel_y
-        rect metal4 [expr {$plate_pad_x - 0.3}] [expr {$patch_y2 - 0.1}] [expr {$plate_pad_x + 0.3}] [expr {$channel_y + 0.3}]
+        rect metal4 [expr {$plate_pad_x - 0.3}] $contact_y1 [expr {$plate_pad_x + 0.3}] [expr {$channel_y + 0.3}]
 
         # u_top onto the plate
         via2 $stub_x $plate_via_y
