@@ -25,8 +25,8 @@ set bits 6
 # ports in the schematic's order
 set ports {vdd vss vcm top bot b0 b1 b2 b3 b4 b5}
 
-# unit capacitor side (um)
-set unit_side 9.4
+# unit capacitor side (um), which centres the trim window on the extracted banks
+set unit_side 9.7
 
 # array plan (um). Rows come in pairs facing a shared bot channel, 13 um apart so that
 # its metal3 pads clear both rows' capm by 1.34 um. Columns, and pairs, leave 1.2 um between
@@ -35,9 +35,10 @@ set channel_pitch 13.0
 set plate_gap 1.2
 
 # per-unit plan in the frame of an even row, from the unit centre (um): the bot channel at +6.5
-# with the vdd rail and n-well under it, the substrate rail halfway to the next pair, and between them two rows of
-# switches, the top line, the bit lines and the vcm line. The top line is narrow and the bit lines
-# keep a micron below it, since every femtofarad between top and another net loads the filter's lp.
+# with the vdd rail and n-well under it, the substrate rail halfway to the next pair, and between
+# them two rows of switches, the top line, the bit lines and the vcm line. The top line is narrow
+# and the bit lines keep a micron below it, since every femtofarad between top and another net
+# loads the filter's lp.
 set channel_y 6.5
 set pfet_y 5.25
 set nfet_y 3.7

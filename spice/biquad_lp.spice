@@ -19,10 +19,10 @@ xwires vss lp bp vcm vin nbias vinv trim0 trim1 trim2 trim3 trim4 trim5 wire_loa
 xbalance bp vss z_balance
 .ends
 
-* The drawn banks put 0.87 pF of shunt on lp and 0.30 pF on Z, which lifted bp's gain at f0
-* at fast over 1 dB; 0.1 pF more on Z balances it. Its metal3 plate faces vss, not Z.
+* The drawn banks put 0.86 pF of shunt on lp and 0.26 pF on Z at code 0, which lifts bp's gain
+* at f0 at fast to 1 dB; 0.17 pF more on Z balances it. Its metal3 plate faces vss, not Z.
 .subckt z_balance z vss
-xcbalance z vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xcbalance z vss sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
 .ends
 
 * estimated wire loads of the top level, outside the drawn leaves, whose own wiring is extracted

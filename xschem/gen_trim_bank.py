@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sheet import Sheet, number  # noqa: E402
 
 # unit capacitor
-UNIT_SIDE = 9.4
+UNIT_SIDE = 9.7
 FIXED_UNITS = 69
 BITS = 6
 
@@ -52,8 +52,8 @@ def build():
         f"Cfix: {FIXED_UNITS} units always connected, about {FIXED_UNITS * unit_pf:.2f} pF,\n"
         f"so one unit is 1/{FIXED_UNITS} of it ({100 / FIXED_UNITS:.2f} %) and code 63 spans "
         f"{(FIXED_UNITS + 2 ** BITS - 1) / FIXED_UNITS:.2f} before wiring.\n"
-        "The extracted banks' wiring adds about eight units to the fixed part, so it is\n"
-        "smaller than the span alone would ask, and the trim window is centred on the extraction.", 200, y - 120)
+        "The layout's array plan fixes the counts, so the unit's side centres the trim window\n"
+        "on the extracted banks.", 200, y - 120)
     for k in range(FIXED_UNITS):
         sheet.capacitor(f"C_fixed_{k}", 200 + UNIT_PITCH * (k % UNITS_PER_ROW), y + ROW_PITCH * (k // UNITS_PER_ROW),
                         UNIT_SIDE, "top", "bot")
