@@ -33,8 +33,8 @@ ground vcm. With an ideal conveyor
 so the gain is +1 at DC, f0 is 1/(2 pi C sqrt(Rx1 Rz)) with C1 = C1z = C, and
 Q = 0.5 sqrt(Rz/Rx1) rests on a resistor ratio. Rx1 (703 kohm) is eight and Rz
 (1.41 Mohm) sixteen segments of one res_high_po unit, and each bank is 69 fixed
-and 63 switched units of one 0.18 pF cap_mim_m3_1 cell. One trim code sets both
-banks, so the trim moves f0 and leaves Q alone.
+and 63 switched units of one 9.7 um cap_mim_m3_1 cell (0.195 pF at tt). One
+trim code sets both banks, so the trim moves f0 and leaves Q alone.
 
 The conveyor's error amplifier (EA) is made of nfet_01v8_lvt and pfet_01v8_lvt
 inverters on a rail vinv that a replica in inv_bias sets, with a Nauta load. A
@@ -47,7 +47,7 @@ resistor strings are drawn in Magic, each by its own script, and simulated from
 their capacitance-only extractions. The bias generator, the vcm reference and
 the top level stay schematic with junction areas, and the top level's wires
 carry estimated loads. C1 faces its metal3 plates to vss and C1z to lp, so no
-metal3 plate sits on Z, and a 0.1 pF MIM unit on Z balances the banks' wiring
+metal3 plate sits on Z, and a 0.17 pF MIM unit on Z balances the banks' wiring
 on lp (design notes, Passive leaves drawn).
 
 .. list-table::
@@ -64,10 +64,10 @@ on lp (design notes, Passive leaves drawn).
      - 139 devices, 8 ports
      - X-loop phase margin, 58.6 degrees (at least 50)
    * - trim_bank, used for C1 and C1z
-     - 203 x 168 um
-     - 34,124 um2
+     - 207 x 170 um
+     - 35,245 um2
      - 522 devices, 11 ports
-     - capacitance at code 63 over code 0, 1.916 at worst (at least 1.70)
+     - capacitance at code 63 over code 0, 1.915 at worst (at least 1.70)
    * - filter_res, Rx1 and Rz
      - 53 x 394 um
      - 20,895 um2
@@ -181,12 +181,12 @@ C1z) Rx1) = 1 with C1 = C1z and Rz = 2 Rx1. With the conveyor's voltage gain
 beta and current gain 1 - e the gain at f0 is beta (1 - 2e) / (1 + e), so the
 current gain weighs three times as much on bp as on Q. The present core copies
 X to Z with -Iz/Ix of 1.025 to 1.053 (own row current_gain, open), which puts
-bp 0.77 to 0.98 dB high at f0 over the corners (sign-off run, extracted). The
+bp 0.74 to 0.98 dB high at f0 over the corners (sign-off run, extracted). The
 drawn banks carry more wiring on lp than on Z, which lifts bp's gain, and a
-0.1 pF unit on Z balances it.
+0.17 pF unit on Z balances it.
 
-Under mismatch the samples spread by about +/-0.95 dB around that, -0.13 to
-+1.73 dB over eight a corner (own row bp_gain_f0_mismatch, out of reach; see
+Under mismatch the samples spread by about +/-0.95 dB around that, -0.15 to
++1.72 dB over eight a corner (own row bp_gain_f0_mismatch, out of reach; see
 `Limitations`_).
 
 bp is unbuffered. Its load adds to the capacitance on Z and lowers f0 and bp's
@@ -303,7 +303,7 @@ Every row of the specification and every own row of the project is listed with
 its limit, its worst figure and where that figure was found. "Sign-off run"
 is ``signoff run`` of ``signoff/biquad.toml``, ``signoff/ccii_core.toml``,
 ``signoff/trim_bank.toml`` and ``signoff/filter_res.toml`` as ``.ci/run`` ran
-them on a clean clone of commit 4240b59, with an empty HOME, whose circuits and
+them on a clean clone of commit 54aad3f, with an empty HOME, whose circuits and
 benches are those of the present commit. "Extracted" means that the conveyor
 core, both banks and the resistor strings are simulated from their extractions,
 the bias cells from their schematics, and the top level's wires from estimated
@@ -322,20 +322,20 @@ cells are schematics.
      - Run
    * - f0_trimmed: f0 after trim at 1.2 and 1.4 V, 27 C, 8 samples
      - 7840 to 8160 Hz
-     - 7952.9 Hz (7952.9 to 8038.2)
-     - slow, 1.2 V, sample 2
+     - 7941.9 Hz (7941.9 to 8051.0)
+     - slow, 1.2 V, sample 3
      - extracted
      - sign-off run
    * - f0_temp: f0 at 0 and 70 C, code held, 8 samples
      - 7360 to 8640 Hz
-     - 7762.5 Hz (7762.5 to 8142.7)
-     - slow, 70 C, sample 2
+     - 7759.5 Hz (7759.5 to 8154.9)
+     - tt, 70 C, sample 8
      - extracted
      - sign-off run
    * - q: Q at the trimmed code, 8 samples
      - 0.639 to 0.781
-     - 0.7744 (0.7123 to 0.7744)
-     - slow, sample 3
+     - 0.7739 (0.7121 to 0.7739)
+     - slow, sample 7
      - extracted
      - sign-off run
    * - gain_1k: gain at 1 kHz at the trimmed code
@@ -346,13 +346,13 @@ cells are schematics.
      - sign-off run
    * - thd: 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV
      - -54 dB at most
-     - -59.8 dB (-68.2 to -59.8)
+     - -59.7 dB (-68.2 to -59.7)
      - slow
      - extracted
      - sign-off run
    * - noise: output noise at lp, 100 Hz to 8 kHz
      - 60 uVrms at most
-     - 35.4 uVrms (31.9 to 35.4)
+     - 35.5 uVrms (32.0 to 35.5)
      - fast
      - extracted
      - sign-off run
@@ -377,24 +377,24 @@ cells are schematics.
    * - trim_span: f0 at code 0 over f0 at code 63
      - 1.70 at least
      - 1.809 (1.809 to 1.812)
-     - slow
+     - tt
      - extracted
      - sign-off run
    * - trim_step: largest step between adjacent codes
      - 1 % at most
-     - 1.285 % (1.282 to 1.285), unmet
+     - 1.288 % (1.285 to 1.288), unmet
      - fast
      - extracted
      - sign-off run
    * - function_typ: 32 kHz against 1 kHz from power-up, nominal code
      - 21 to 27 dB, tt
-     - 25.0 dB
+     - 25.3 dB
      - tt
      - extracted
      - sign-off run
    * - function: the same, untrimmed
      - 16 dB at least
-     - 20.8 dB (20.8 to 29.1)
+     - 21.0 dB (21.0 to 29.4)
      - fast
      - extracted
      - sign-off run
@@ -406,19 +406,19 @@ cells are schematics.
      - sign-off run
    * - model_f0: model against transistors on f0
      - 2 % at most
-     - 0.354 % (0.294 to 0.354)
+     - 0.277 % (0.226 to 0.277)
      - tt
      - model and extracted
      - sign-off run
    * - model_trim: the model's code on the transistors at 27 C
      - 7840 to 8160 Hz
-     - 8029.4 Hz (7980.2 to 8029.4)
+     - 7962.2 Hz (7962.2 to 8003.0)
      - slow
      - model and extracted
      - sign-off run
    * - dynamic_range: 400 mVpp over the model's noise (stretch)
      - 72 dB at least
-     - 72.08 dB (72.08 to 73.01), met
+     - 72.06 dB (72.06 to 72.99), met
      - fast
      - model
      - sign-off run
@@ -448,8 +448,14 @@ cells are schematics.
      - sign-off run
    * - f0_trimmed_unloaded (own): trimmed and used with no load on lp
      - 7840 to 8160 Hz
-     - 7939.9 Hz (7939.9 to 8013.0)
-     - slow, 1.2 V
+     - 8037.3 Hz (7968.6 to 8037.3)
+     - tt, 1.4 V
+     - extracted
+     - sign-off run
+   * - f0_trimmed_unloaded_mismatch (own): the same at fast, 8 samples
+     - 7840 to 8160 Hz
+     - 8025.6 Hz (7975.2 to 8025.6)
+     - fast, 1.4 V, sample 3
      - extracted
      - sign-off run
    * - gain_1k_mismatch (own): gain at 1 kHz, 8 samples
@@ -460,25 +466,25 @@ cells are schematics.
      - sign-off run
    * - thd_mismatch (own): THD at 1 kHz, 4 samples
      - -54 dB at most
-     - -44.0 dB (-54.2 to -44.0), open, out of reach
+     - -44.07 dB (-54.25 to -44.07), open, out of reach
      - slow, sample 4
      - extracted
      - sign-off run
    * - thd_4k (own, stretch): 400 mVpp out at 4 kHz
      - -54 dB at most
-     - -38.5 dB (-41.1 to -38.5), unmet
+     - -38.4 dB (-41.2 to -38.4), unmet
      - slow
      - extracted
      - sign-off run
    * - bp_gain_f0 (own): gain from vin to bp at f0
      - -1 to +1 dB
-     - 0.98 dB (0.77 to 0.98)
+     - 0.98 dB (0.74 to 0.98)
      - fast
      - extracted
      - sign-off run
    * - bp_gain_f0_mismatch (own): the same, 8 samples
      - -1 to +1 dB
-     - +1.73 dB (-0.13 to +1.73), open, out of reach
+     - +1.72 dB (-0.15 to +1.72), open, out of reach
      - slow, sample 6
      - extracted
      - sign-off run
@@ -514,8 +520,8 @@ cells are schematics.
      - sign-off run
    * - model_bp (own): model against transistors on bp's gain at f0
      - 0.3 dB at most
-     - 0.018 dB (0.014 to 0.018)
-     - fast
+     - 0.017 dB (0.014 to 0.017)
+     - tt
      - model and extracted
      - sign-off run
    * - vcm_filter_corner (own): corner from trip to vcm, gmin 1e-15
@@ -592,8 +598,8 @@ The plots are drawn by the scripts in ``doc/`` from ``make curves`` on commit
 dd737ce (nominal sample, extracted core with schematic banks and resistors),
 which was not run again on the drawn leaves, except the mismatch spread, which
 comes from the sign-off run's ``values.csv``. The drawn leaves moved f0 at
-tt at code 27 from 7858 to 7827 Hz and the trimmed f0 from 8002 to 7980 Hz
-(``trim`` at tt, sign-off runs of commits 3f7025a and 4240b59).
+tt at code 27 from 7858 to 7700 Hz and the trimmed f0 from 8002 to 8003 Hz
+(``trim`` at tt, sign-off runs of commits 3f7025a and 54aad3f).
 
 Trimmed response at each corner, trimmed at 27 C and 1.3 V and shown at the
 corner's own supply and temperature:
@@ -710,9 +716,9 @@ temperature (sign-off run):
      - 783 kohm, 1.566 Mohm
      - 618 kohm, 1.236 Mohm
    * - Bank fixed part, unit
-     - 13.22 pF, 0.192 pF
-     - 14.94 pF, 0.217 pF
-     - 11.61 pF, 0.169 pF
+     - 13.46 pF, 0.195 pF
+     - 15.28 pF, 0.222 pF
+     - 11.75 pF, 0.171 pF
 
 The model beside the transistors at the code that the trim on the model picks,
 at each corner's own supply and temperature (sign-off run):
@@ -729,34 +735,34 @@ at each corner's own supply and temperature (sign-off run):
      - Noise model / transistors (uVrms)
      - Worst f0 error over codes 0, 27, 63 and the code
    * - tt
-     - 25
-     - 7964 / 7980
-     - 0.7302 / 0.7316
+     - 23
+     - 7990 / 8003
+     - 0.7303 / 0.7317
      - 0.021 / 0.012
-     - 0.833 / 0.849
-     - 33.24 / 33.44
-     - 0.354 %
+     - 0.826 / 0.843
+     - 33.20 / 33.39
+     - 0.277 %
    * - slow
-     - 3
-     - 8094 / 8110
-     - 0.7481 / 0.7510
+     - 2
+     - 8027 / 8043
+     - 0.7475 / 0.7504
      - 0.033 / 0.018
-     - 0.751 / 0.765
-     - 31.62 / 31.91
-     - 0.294 %
+     - 0.726 / 0.741
+     - 31.70 / 31.99
+     - 0.226 %
    * - fast
-     - 56
-     - 7798 / 7818
+     - 55
+     - 7773 / 7789
      - 0.7267 / 0.7278
      - 0.015 / 0.007
-     - 0.963 / 0.981
-     - 35.21 / 35.42
-     - 0.316 %
+     - 0.963 / 0.977
+     - 35.28 / 35.47
+     - 0.231 %
 
-The model's noise is 0.58, 0.92 and 0.60 % under the transistors' at tt, slow
+The model's noise is 0.56, 0.93 and 0.55 % under the transistors' at tt, slow
 and fast, so it misses the 0.5 % that the dynamic range asks of it at every
-corner (own item model_noise_agreement). Its dynamic range is 72.58, 73.01 and
-72.08 dB at tt, slow and fast, which meets the 72 dB stretch row (35.5 uVrms at
+corner (own item model_noise_agreement). Its dynamic range is 72.59, 72.99 and
+72.06 dB at tt, slow and fast, which meets the 72 dB stretch row (35.5 uVrms at
 most). It was 71.84 dB at fast in the sign-off run of commit 3f7025a; the
 drawn banks' extra capacitance on lp and Z lowered the Z current's share. The noise shares at lp, each integrated from 100 Hz to 8 kHz (model
 bench, sign-off run):
@@ -769,33 +775,33 @@ bench, sign-off run):
      - slow
      - fast
    * - Z current
-     - 27.56
-     - 24.87
-     - 29.68
+     - 27.51
+     - 24.97
+     - 29.77
    * - Core, input-referred (EA, X stage and bias)
-     - 14.04
-     - 15.10
+     - 14.05
+     - 15.09
      - 14.42
    * - Rx1
-     - 8.97
-     - 9.15
+     - 8.98
+     - 9.13
      - 8.94
    * - vcm
-     - 6.96
-     - 7.13
+     - 6.97
+     - 7.12
      - 7.14
    * - Rz
-     - 4.23
-     - 4.24
-     - 4.30
+     - 4.22
+     - 4.26
+     - 4.32
    * - 10 kohm source
      - 1.08
      - 1.04
-     - 1.15
+     - 1.14
    * - In all (model / transistors)
-     - 33.24 / 33.44
-     - 31.62 / 31.91
-     - 35.21 / 35.42
+     - 33.20 / 33.39
+     - 31.70 / 31.99
+     - 35.28 / 35.47
 
 Before the vcm reference was filtered and its buffer made quieter, vcm gave
 28.7 of 44.3 uVrms at tt and the dynamic range was 69.7 to 70.9 dB. The third
@@ -836,8 +842,8 @@ which changed only documents and plot scripts):
 So most parts miss the specification's -54 dB at 1 kHz once mismatch is in,
 although the nominal sample meets it at every corner (-59.4 dB at worst).
 The records were not taken again on the present circuit, whose added devices
-in inv_bias change the order of the draws; its sign-off run reads -54.2 to
--44.0 dB over four samples a corner. This
+in inv_bias change the order of the draws; its sign-off run reads -54.25 to
+-44.07 dB over four samples a corner. This
 is the own row thd_mismatch, out of reach after three recorded attempts.
 
 Trim records
@@ -860,21 +866,23 @@ Limitations
   kit's R C spread of 1.70 and the drawn banks' own wiring takes its largest
   step, 1.29 %, between codes 0 and 1. Three banks are recorded in
   ``doc/attempts/``.
-- Magic's extraction adds about 8.4 fF between the plates of every MIM unit,
-  which the device model already holds, so the banks simulate 4.6 % high and
-  the fixed part is centred on that. On silicon f0 would sit about 2.3 %
-  higher at a given code. The trim takes it up, but the unloaded trim at fast
-  would then need about four codes more than the 59 it uses (own item
-  mim_extraction).
+- Magic's extraction counts the metal4 over a MIM unit's capm as wiring
+  between its plates, which the device model already holds (8.4 fF a unit
+  under the kit generator's full contact patch). Each unit of the bank is
+  therefore drawn with one small capm contact, and the extracted banks that
+  the sign-off simulates carry each unit's plate capacitance once. Of the
+  0.56 fF that the extraction puts beside each switched unit, about 0.26 fF
+  is that contact's own metal4, still counted twice, 0.13 % of a unit (own
+  item mim_extraction).
 - Under mismatch the gain at 1 kHz spreads by -0.33 to +0.49 dB and THD at 1
-  kHz reaches -44.0 dB over the sign-off run's samples (own rows
+  kHz reaches -44.1 dB over the sign-off run's samples (own rows
   gain_1k_mismatch and thd_mismatch, out of reach after three recorded
   attempts). Beta is the gm ratio of the EA's two input inverters, and mismatch
   turns the common-mode swing into a moving offset. See `THD over 32 samples`_.
 - The conveyor's current gain -Iz/Ix is 1.025 to 1.053 (own row current_gain,
-  out of reach after three recorded attempts), so bp sits 0.8 to 1.0 dB high
-  at f0, and at ff with res and cap high 1.24 dB (own item
-  crossings_bp_gain). Under mismatch it reads -0.13 to +1.73 dB over the
+  out of reach after three recorded attempts), so bp sits 0.7 to 1.0 dB high
+  at f0, and at ff with res and cap high 1.21 dB (own item
+  crossings_bp_gain). Under mismatch it reads -0.15 to +1.72 dB over the
   sign-off run's eight samples a corner (extracted), and 8 of the 24 are over +1 dB (own row
   bp_gain_f0_mismatch, out of reach after three recorded attempts). The
   second release's run read 0.26 to 0.94 dB: the vcm filter's new devices
@@ -889,9 +897,9 @@ Limitations
   x_loop_targets).
 - The supply current is about 44 uA at fast, over the 40 uA that the
   specification sets at tt.
-- The model's noise is 0.58 to 0.92 % under the transistors' (own item
+- The model's noise is 0.55 to 0.93 % under the transistors' (own item
   model_noise_agreement), against the 0.5 % that the dynamic range asks of
-  it; the dynamic range on the model meets its 72 dB stretch row with 72.08 dB
+  it; the dynamic range on the model meets its 72 dB stretch row with 72.06 dB
   at fast.
 - The vcm reference's filter node sits behind the filter's resistance, 1.0 to
   2.1 Gohm over the corners (1 / (2 pi fc C) from the measured corners and the

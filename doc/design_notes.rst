@@ -89,7 +89,9 @@ Band-pass load and the bank's window
    would move every code up by one, and the unloaded trim at fast already uses
    code 63, while the loaded trim at slow keeps two codes in hand.
    On the drawn banks the fixed part was re-centred on the extraction, from
-   77 to 69 units (Passive leaves drawn, below).
+   77 to 69 units, and the unit's side then grew from 9.4 to 9.7 um once the
+   extraction carried each unit's plate capacitance once (Passive leaves
+   drawn, below).
 
 C1's plates on vss
    The architecture (Layout) faces the metal3 plates of both banks to lp. On
@@ -98,9 +100,9 @@ C1's plates on vss
    carries C1's bottom shunt and C1z's top shunt. No metal3 plate sits on Z.
 
 Z balance capacitor
-   biquad_lp holds one 0.1 pF MIM unit from Z to vss, which the plan does not
-   have. It offsets the banks' larger shunt on lp, which would otherwise hold
-   bp's gain at f0 at 1.01 dB at fast (Passive leaves drawn, below).
+   biquad_lp holds one 0.17 pF MIM unit from Z to vss, which the plan does not
+   have. It offsets the banks' larger shunt on lp, which would otherwise lift
+   bp's gain at f0 at fast to 1 dB and over (Passive leaves drawn, below).
 
 Conveyor core layout
 --------------------
@@ -932,6 +934,65 @@ that crossing, open since the first circuit, is met. bp's gain at ff with high
 passives is the one miss left, 1.238 dB at code 2, listed as before; at ss at
 1.4 V it is now 0.944 dB.
 
+Once the units were drawn so that the extraction carries each plate
+capacitance once and re-centred at 9.7 um, ``make crossings`` ran again on the
+circuits and benches of commit 54aad3f (same conditions, 57 s on eight
+cores). Every bench ran at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_1v4
+     - fast_1v2
+     - ss_passives_low
+     - ff_passives_high
+   * - f0 at code 27, 27 C and 1.3 V (Hz)
+     - 6067.1
+     - 10118
+     - 10307
+     - 5960.1
+   * - Trimmed code, loaded and with no load
+     - 2 and 4
+     - 55 and 57
+     - 58 and 60
+     - 1 and 3
+   * - f0 held at the crossing (Hz)
+     - 8090.0
+     - 7780.7
+     - 7987.6
+     - 7766.6
+   * - Q at the crossing
+     - 0.7408
+     - 0.7234
+     - 0.7368
+     - 0.7450
+   * - f0 with no load, 1.2 and 1.4 V (Hz)
+     - 7968.6, 7987.8
+     - 8021.4, 8032.9
+     - 7988.1, 8024.3
+     - 7953.5, 7962.5
+   * - bp's gain at f0 (dB)
+     - 0.920
+     - 0.764
+     - 0.529
+     - 1.214 (missed)
+   * - X loop, vcm buffer and vinv follower margins (degrees)
+     - 73.3, 84.5, 78.4
+     - 67.0, 75.1, 80.3
+     - 74.5, 80.3, 180 (no crossover)
+     - 67.6, 73.9, 75.8
+   * - Start-up, 1 us and 1 ms ramps, and wake (us)
+     - 27.1, 4.9, 52.5
+     - 8.4, 0, 19.6
+     - 21.1, 18.8, 35.2
+     - 19.3, 0, 30.6
+
+The unloaded trim at ss with low passives ends three codes from the top of
+the range (code 60), and the loaded trim at ff with high passives one code
+from the bottom (code 1). bp's gain at ff with high passives, 1.214
+dB at code 1, stays the one miss, listed as before.
+
 Band-pass output, enable and dynamic range
 ------------------------------------------
 
@@ -1343,6 +1404,10 @@ Extracted banks moved the window and bp's gain
      biquad_lp, its metal3 plate on vss) brings it to 0.981 dB. 50 fF gave
      0.995 dB (``trim`` at fast, nominal sample, a scratch copy of the tree).
 
+   Every figure of this note is of units drawn with the generator's full
+   metal4 patch, which the extraction counted twice (Plate capacitance
+   counted twice, below), so the 69 units were centred a few codes low.
+
 Bank layout on the way
    Each of these was met while drawing the bank and mended before the cell
    passed (``signoff run signoff/trim_bank.toml`` after each fix):
@@ -1364,17 +1429,85 @@ Bank layout on the way
      code 63), metal3 fill between fixed plates (up 4.6 fF) and top fed from
      both sides (4 fF for about 750 um2).
 
-MIM units read high in Magic's extraction
-   A lone 9.4 um cap_mim_m3_1 unit drawn by the kit's generator extracts
-   8.44 fF between its own plates beside the device (Magic with the kit's
-   magicrc, ``extract all`` and ``ext2spice cthresh 0``; a one-cell script
-   run here, not kept). That is the overlap of the unit's metal4 patch on its
-   metal3 plate, which the MIM model already holds, so every extracted unit
-   reads 4.6 % high. The fixed part is centred on the extraction as signed
-   off, so on silicon f0 would sit about 2.3 % higher at a given code. The
-   trim takes that up, but the unloaded trim at fast would then need about
-   four codes more than its 59. The case is listed in ``signoff/pending``
-   (``mim_extraction``) as a matter of the extraction, not of the design.
+Plate capacitance counted twice
+   The kit's generator covers a MIM unit's capm with one contact and a metal4
+   patch. Magic counts that patch's overlap on the metal3 plate as wiring
+   between the plates, 8.44 fF beside a lone 9.4 um unit (the kit's magicrc,
+   ``extract all`` and ``ext2spice cthresh 0``; a one-cell script run here,
+   not kept), although capm screens the plate from the patch on silicon and
+   the MIM model already holds that capacitance. The bank above was centred
+   on that extraction, 8.72 fF beside every switched unit and 630 fF between
+   top and bot across the fixed units (``signoff extract`` of
+   ``signoff/trim_bank.toml`` on commit b29705b), so on silicon each unit
+   would have been 4.3 % smaller and the fixed part about three units smaller
+   than the sign-off simulated, and the trim window would have sat about
+   four codes higher. The trim at fast with no load, which used code 59,
+   would have run off the end of the range. We mended it in three steps:
+
+   * The units are drawn with one 0.6 by 1.0 um capm contact at the edge
+     that faces the channel, under the metal4 riser that the unit's kind
+     needs (bot's via4 for a fixed unit, the u_bot stack for a switched one),
+     in place of the patch. The extraction then reads 0.54 fF beside each
+     switched unit and 63 fF between top and bot across the fixed units
+     (``signoff extract`` of ``signoff/trim_bank.toml``). About 0.26 fF of
+     the 0.54 is the contact's own metal4 over the plate, still counted
+     twice (the one-cell script with that contact on a 9.7 um unit), 0.13 %
+     of a unit. On that bank the new own row
+     ``f0_trimmed_unloaded_mismatch`` (no load on lp, fast, eight samples, 27
+     C, 1.2 and 1.4 V) failed as the fault predicts: every sample trimmed to
+     code 63 and read 8121.6 to 8194.5 Hz, 7 of 16 over 8160 Hz, worst
+     sample 5 at 1.4 V (``signoff sim`` of ``trim`` at fast, eight samples,
+     on commit c46e2d1). With 1 pF on lp the nominal part trimmed to code 63
+     at fast (7990.5 Hz) and 6 at slow, and with none to 63 (8151.9 Hz) and
+     9 (``trim`` at 27 C and 1.3 V, nominal sample, same tree). The span was
+     1.807 to 1.810 and the largest step 1.282 to 1.286 % (``bank``).
+   * The array plan fixes the counts at 69 and 63 units in 12 by 11, so the
+     unit's side re-centres the window. Two sides were tried in the working
+     tree, with the 0.1 pF balance on Z, each with ``trim`` at 27 C and 1.3 V
+     on the nominal sample at slow and fast and at the two passive crossings
+     of ``benches/crossings.toml``, with 1 pF on lp and with none:
+
+     .. list-table::
+        :header-rows: 1
+
+        * - Unit side
+          - slow, 1 pF / none
+          - fast, 1 pF / none
+          - ff, high R and C, 1 pF / none
+          - ss, low R and C, 1 pF / none
+        * - 9.6 um
+          - 3 / 6
+          - 58 / 60
+          - 2 / 4
+          - 60 / 63 (8014.1 Hz)
+        * - 9.7 um, kept
+          - 2 / 4
+          - 55 / 58
+          - 1 / 3
+          - 58 / 61
+
+     9.6 um left ss with low passives and no load at the last code, where
+     9.7 um leaves about three codes at either end of the kit's R C spread.
+     9.7 um is also about the largest side that keeps capm 1.34 um from the
+     channel's pads. The column and pair pitches now follow the unit, with
+     1.2 um between plates, and the substrate rail sits halfway between
+     pairs. The extraction of the kept bank reads 0.56 fF beside each
+     switched unit and 67 fF across the fixed units (``signoff extract``).
+   * Without the patch C1z's bottom shunt on Z fell from 302 to 262 fF at
+     code 0, while the larger plates raised top's from 570 to 598 fF
+     (``bankcap`` at tt), so bp's gain at f0 at fast rose from 0.981 to 0.998
+     dB against its 1 dB (``trim`` at fast, nominal sample). Z's balance unit
+     grew from 7 to 9 um (0.10 to 0.17 pF), which gives 0.977 dB and moves
+     the codes above by up to one (58 to 57 at fast and 61 to 60 at ss with
+     low passives, with no load).
+
+   In the sign-off run of commit 54aad3f the trim picks codes 2 and 55 at
+   slow and fast with 1 pF on lp and 4 and 57 with none on the nominal
+   sample, and 1 to 2, 54 to 55 and, at fast with no load, 57 to 58 over the
+   eight samples. ``f0_trimmed_unloaded_mismatch`` reads 7975.2 to 8025.6 Hz.
+   The span is 1.809 to 1.812 as before (sign-off run of commit 4240b59),
+   and the largest step, out of reach, 1.285 to 1.288 % against 1.282 to
+   1.285 %. Every locked row holds at every corner where it held.
 
 Resistor row
    Rx1's 8 and Rz's 16 units sit in one row of 26 res_high_po units at a
@@ -1405,6 +1538,10 @@ Sign-off time on the drawn banks
    its faults. That is just over the 30 minutes aimed at; most of what is
    left is the trim's AC sweeps and the THD transients on the larger
    netlist, and the guesses do less at slow than at tt and fast.
+   With the units drawn with small contacts the bank's extraction holds
+   3,266 fF of wiring against 4,344 fF, and ``.ci/run`` on a clean clone of
+   commit 54aad3f took 1636 s (27 min 16 s): 1106 s for the macro's rows and
+   264 s for its faults.
 
 Noise shares of the strings
    Extraction numbers the leaf's inner nets and devices, so ``noise`` can no
@@ -1418,19 +1555,20 @@ Known limitations
 Passband gain and THD under mismatch
    The error amplifier has no tail, so the loop forces Inv1 and Inv2 to the
    same output and beta follows the ratio of their transconductances. The kept
-   EA spreads the gain at 1 kHz by -0.432 to +0.797 dB over eight samples and
-   gives THD of -56.4 to -34.0 dB over four (``trim`` and ``thd``, every
-   corner, extracted core, sign-off run), against 0.3 dB and -54 dB. The
-   schematic gave -0.390 to +0.560 dB and -53.5 to -37.7 dB; the extracted
-   netlist draws other thresholds for the same seeds. The own rows ``gain_1k_mismatch`` and
+   EA spreads the gain at 1 kHz by -0.335 to +0.489 dB over eight samples and
+   gives THD of -54.25 to -44.07 dB over four (``trim`` and ``thd``, every
+   corner, extracted core, banks and resistors, sign-off run of commit
+   54aad3f), against 0.3 dB and -54 dB. Attempt 3's schematic gave -0.390 to
+   +0.560 dB and -53.5 to -37.7 dB; each netlist draws other thresholds for
+   the same seeds. The own rows ``gain_1k_mismatch`` and
    ``thd_mismatch`` stay open. Error amplifier under mismatch (above) records
    the three attempts.
 
 Q close to its upper limit at slow
    With alpha above 1 (equal Z units, see Alpha 3 to 7 % high) Q reaches
-   0.7744 at slow under mismatch against 0.781 (``trim``, slow sample 3,
-   extracted core, banks and resistors, sign-off run of commit 4240b59; it was
-   0.7794 on the extracted core alone). With no mismatch Q is 0.732, 0.751 and
+   0.7739 at slow under mismatch against 0.781 (``trim``, slow sample 7,
+   extracted core, banks and resistors, sign-off run of commit 54aad3f; it was
+   0.7794 on the extracted core alone). With no mismatch Q is 0.732, 0.750 and
    0.728 at tt, slow and fast in the same run.
 
 Saturation over the swing

@@ -389,11 +389,12 @@ The vcm filter across dips, the current under signal, and the drawing in steps
 release's circuit through supply dips, short ena pulses, a full-scale tone and
 a DC sweep of vdd, and the figures in the failing cases below are quoted from
 it as it gives them; the last column gives this project's own runs. R30 to
-R35 are built and covered here, and R37 and R38 with the drawn passive leaves.
+R35 are built and covered here, and R37 to R39 with the drawn passive leaves;
+R39 was found on the drawn bank after its first sign-off.
 R36 is built for the bank; the bias cells are not drawn yet and stay listed in
 ``signoff/pending``. For R30 to R35 "sign-off run" is ``signoff run`` of both
 configurations on the circuits and benches of commit dd737ce, where ``make
-dips`` also ran (the figures in R30 to R35 are from that run). For R36 to R38
+dips`` also ran (the figures in R30 to R35 are from that run). For R36 to R39
 it is the sign-off run named in the datasheet's Characteristics, on the
 extracted core, banks and resistors, with each leaf's own configuration.
 
@@ -500,8 +501,8 @@ extracted core, banks and resistors, with each leaf's own configuration.
      - filter_res is a drawn leaf, which biquad_lp and the model bench both
        instance. The fault ``rx1_unit_shorted`` is a metal2 strap over one
        Rx1 unit in its layout script.
-     - Fault run of the sign-off run: with the strap, Q reads 0.7611 to
-       0.8387 over the corners and eight samples, 17 of 24 over 0.781, so
+     - Fault run of the sign-off run: with the strap, Q reads 0.7612 to
+       0.8386 over the corners and eight samples, 17 of 24 over 0.781, so
        ``rx1_unit_shorted`` is caught by q. The model bench reads the same
        extracted leaf.
    * - R38
@@ -511,10 +512,16 @@ extracted core, banks and resistors, with each leaf's own configuration.
      - No metal3 plate sits on Z, and the fixed part is re-centred on the
        extracted banks (77 to 69 units). With a switch set on both plates of
        every unit, C1 puts one set on lp whichever way it faces, and the
-       drawn bank's top shunt (570 fF at code 0) is larger than its bottom
-       shunt (302 fF), so C1 faces its plates to vss after all. A 0.1 pF
+       drawn bank's top shunt (598 fF at code 0) is larger than its bottom
+       shunt (262 fF), so C1 faces its plates to vss after all. A 0.17 pF
        unit on Z balances what lp still carries.
      - LVS of the drawn bank matches (522 devices, 11 ports) and its own row
-       ``bank_span`` reads 1.9157 to 1.9166 (``signoff/trim_bank.toml``);
-       ``f0_trimmed`` on the extracted banks reads 7952.9 to 8038.2 Hz over
+       ``bank_span`` reads 1.9152 to 1.9161 (``signoff/trim_bank.toml``);
+       ``f0_trimmed`` on the extracted banks reads 7941.9 to 8051.0 Hz over
        every corner, supply and sample (sign-off run). Met.
+   * - R39
+     - Magic counts each MIM unit's metal4 patch as 8.4 fF of wiring, so on
+       silicon fast runs past code 63.
+     - f0 at fast, no load
+     - One small contact a unit; side 9.4 to 9.7 um.
+     - ``f0_trimmed_unloaded_mismatch``: 7975.2 to 8025.6 Hz, met.

@@ -23,10 +23,10 @@ With an ideal conveyor the response is
 lp/vin = 1 / (s^2 C1 C1z Rx1 Rz + s (C1 + C1z) Rx1 + 1), so Q = 0.5 sqrt(Rz/Rx1)
 rests on a resistor ratio and the bank moves f0 alone. Rx1 is eight and Rz
 sixteen segments of one 87.9 kohm res_high_po unit, and each bank is 69 fixed
-and 63 switched units of one 0.18 pF cap_mim_m3_1 cell. The X stage drives the
-X pair class AB from an inverter on the EA's rail split at its drains, so the
-pair idles at 0.13 to 0.24 uA (operating point of the `xloop` deck, schematic)
-and delivers 3.0 to 8.6 uA either way (`core` bench at the three corners,
+and 63 switched units of one 9.7 um cap_mim_m3_1 cell (0.195 pF at tt). The
+X stage drives the X pair class AB from an inverter on the EA's rail split at
+its drains, so the pair idles at 0.13 to 0.24 uA (operating point of the
+`xloop` deck, schematic) and delivers 3.0 to 8.6 uA either way (`core` bench at the three corners,
 extracted core). The conveyor core, the trim bank and the resistor strings
 are drawn, each by its own Magic script in `layout/`, and simulated from
 their capacitance-only extractions; the bias cells and the top level stay
@@ -35,7 +35,7 @@ schematic, with estimated wire loads for the top level's wires.
 | Drawn leaf | Size | Area | Own row, worst figure |
 |---|---|---|---|
 | ccii_core | 363 x 120 um | 43,573 um2 | X-loop phase margin, 58.6 degrees (at least 50) |
-| trim_bank (C1 and C1z) | 203 x 168 um | 34,124 um2 | capacitance at code 63 over code 0, 1.916 (at least 1.70) |
+| trim_bank (C1 and C1z) | 207 x 170 um | 35,245 um2 | capacitance at code 63 over code 0, 1.915 (at least 1.70) |
 | filter_res | 53 x 394 um | 20,895 um2 | Rz over Rx1, 1.9982 to 2.0008 (1.99 to 2.01) |
 
 Each is DRC clean in the kit's KLayout and Magic decks and matches its
@@ -92,7 +92,7 @@ Supply dips).
 Every figure below is from `signoff run signoff/biquad.toml` and `signoff run
 signoff/ccii_core.toml` (and the configurations of the drawn bank and
 resistors for their own rows) as `.ci/run` ran them on a clean clone of commit
-4240b59, whose circuits and benches are those of this commit (`spec/table.md`
+54aad3f, whose circuits and benches are those of this commit (`spec/table.md`
 and `spec/values.csv` in `build/signoff/biquad/` and
 `build/signoff/ccii_core/`), over the corners tt
 (1.3 V, 27 C), slow (ss, res and cap high, 1.2 V, 0 C) and fast (ff, res and
@@ -106,40 +106,41 @@ are schematics. Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Measured | Status |
 |---|---|---|---|
-| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7952.9 to 8038.2 Hz | met, extracted |
-| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7762.5 to 8142.7 Hz | met, extracted |
+| f0 after trim, 27 C, 1.2 and 1.4 V, every corner and 8 samples | 7840 to 8160 Hz | 7941.9 to 8051.0 Hz | met, extracted |
+| f0 at 0 and 70 C, code held, every corner and 8 samples | 7360 to 8640 Hz | 7759.5 to 8154.9 Hz | met, extracted |
 | Q at the trimmed code, every corner and 8 samples | 0.639 to 0.781 | 0.712 to 0.774 | met, extracted |
 | Gain at 1 kHz, every corner | -0.3 to 0.3 dB | 0.007 to 0.018 dB | met, extracted |
 | Gain at 1 kHz, every corner and 8 samples (own row) | -0.3 to 0.3 dB | -0.33 to +0.49 dB | open, out of reach after three recorded attempts, extracted |
-| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -68.2 to -59.8 dB | met, extracted |
-| THD at 1 kHz, every corner and 4 samples (own row) | -54 dB at most | -54.2 to -44.0 dB | open, out of reach after three recorded attempts, extracted |
-| THD, 400 mVpp out at 4 kHz (own stretch row) | -54 dB at most | -41.1 to -38.5 dB | unmet, stretch, extracted |
-| Output noise at lp, 100 Hz to 8 kHz | 60 uVrms at most | 31.9 to 35.4 uVrms | met, extracted |
+| THD, 400 mVpp out at 1 kHz, vin DC at vcm +/- 50 mV | -54 dB at most | -68.2 to -59.7 dB | met, extracted |
+| THD at 1 kHz, every corner and 4 samples (own row) | -54 dB at most | -54.25 to -44.07 dB | open, out of reach after three recorded attempts, extracted |
+| THD, 400 mVpp out at 4 kHz (own stretch row) | -54 dB at most | -41.2 to -38.4 dB | unmet, stretch, extracted |
+| Output noise at lp, 100 Hz to 8 kHz | 60 uVrms at most | 32.0 to 35.5 uVrms | met, extracted |
 | X-loop phase margin, Y at vcm and vcm +/- 0.25 V, 4 samples | 50 degrees at least | 58.6 to 85.4 degrees | met, extracted |
 | X-loop phase margin of the drawn core alone (pm_core), 4 samples | 50 degrees at least | 58.6 to 85.4 degrees | met, extracted; DRC clean in KLayout and Magic, LVS match |
 | Supply current at tt, idle, ena high | 40 uA at most | 32.05 uA | met, extracted |
 | Trim span, fitted f0 at code 0 over code 63 | 1.70 at least | 1.809 to 1.812 | met, extracted |
-| Largest trim step, codes 0 to 1 | 1 % at most | 1.282 to 1.285 % | unmet, out of reach after three recorded banks |
-| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 25.0 dB | met, extracted |
-| Rejection, untrimmed, every corner | 16 dB at least | 20.8 to 29.1 dB | met, extracted |
+| Largest trim step, codes 0 to 1 | 1 % at most | 1.285 to 1.288 % | unmet, out of reach after three recorded banks |
+| Rejection of 32 kHz against 1 kHz from power-up, tt | 21 to 27 dB | 25.3 dB | met, extracted |
+| Rejection, untrimmed, every corner | 16 dB at least | 21.0 to 29.4 dB | met, extracted |
 | Start-up from 95 % of vdd, 1 us and 1 ms ramps | 200 us at most | 0 to 32.7 us | met, extracted |
 | Bias current and vcm after start-up (own rows) | 0.15 to 0.40 uA, 0.40 to 0.65 V | 0.190 to 0.342 uA, 0.488 to 0.519 V | met, extracted |
 | vcm buffer and vinv follower phase margin, 4 samples (own rows) | 50 degrees at least | 74.9 and 76.6 degrees at worst | met, extracted |
-| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7939.9 to 8013.0 Hz | met, extracted |
-| bp gain at f0, every corner (own row) | -1 to +1 dB | 0.77 to 0.98 dB | met, extracted |
-| bp gain at f0, every corner and 8 samples (own row) | -1 to +1 dB | -0.13 to +1.73 dB | open, out of reach after three recorded attempts, extracted |
+| f0 after trim with no load on lp (own row) | 7840 to 8160 Hz | 7968.6 to 8037.3 Hz | met, extracted |
+| f0 after trim with no load on lp, fast, 8 samples (own row) | 7840 to 8160 Hz | 7975.2 to 8025.6 Hz | met, extracted |
+| bp gain at f0, every corner (own row) | -1 to +1 dB | 0.74 to 0.98 dB | met, extracted |
+| bp gain at f0, every corner and 8 samples (own row) | -1 to +1 dB | -0.15 to +1.72 dB | open, out of reach after three recorded attempts, extracted |
 | bp noise, 100 Hz to 8 kHz (own row) | 125 uVrms at most | 92.2 to 108.6 uVrms | met, extracted |
 | bp THD, 400 mVpp at f0 (own stretch row) | -54 dB at most | -32.1 to -28.5 dB | unmet, stretch, extracted |
 | Current gain -Iz/Ix at 1 kHz (own row) | 0.99 to 1.01 | 1.025 to 1.053 | open, out of reach after three recorded attempts, extracted |
 | Supply current with ena low, code 63 (own row) | 100 nA at most | 0.93 to 24.86 nA | met, extracted |
 | Wake from ena rising (own row) | 200 us at most | 18.3 to 54.9 us | met, extracted |
-| Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.294 to 0.354 % | met, model and extracted |
-| Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 7980.2 to 8029.4 Hz | met, model and extracted |
-| Model against transistors on bp gain at f0 (own row) | 0.3 dB at most | 0.014 to 0.018 dB | met, model and extracted |
+| Model against transistors on f0, codes 0, 27, 63 and the model's code | 2 % at most | 0.226 to 0.277 % | met, model and extracted |
+| Trim on the model, its code on the transistors at 27 C | 7840 to 8160 Hz | 7962.2 to 8003.0 Hz | met, model and extracted |
+| Model against transistors on bp gain at f0 (own row) | 0.3 dB at most | 0.014 to 0.017 dB | met, model and extracted |
 | Corner of the vcm filter, trip to vcm, gmin 1e-15 (own row) | 1.5 to 15 Hz | 3.27 to 9.18 Hz | met, schematic bias cells |
 | vcm error 3 ms after four dips and sags of vdd (own row) | 2 mV at most | 0.015 to 0.088 mV | met, schematic bias cells |
 | Supply current with 400 mVpp at lp at 1 kHz (own stretch row) | 40 uA at most | 30.95 to 52.35 uA | unmet at tt and fast, stretch, extracted |
-| Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 72.08 to 73.01 dB | met, stretch, model |
+| Dynamic range, 400 mVpp over the model's noise (stretch) | 72 dB at least | 72.06 to 72.99 dB | met, stretch, model |
 
 The X loop at slow, the worst of Y at vcm and vcm +/- 0.25 V, reaches 48.2 to
 51.5 dB at 1 kHz, 24.8 to 28.2 dB at 4 kHz and a crossover of 67 to 103 kHz over
@@ -147,8 +148,8 @@ four samples (extracted, `xloop` in the sign-off run), short of the
 architecture's 55 dB, 40 dB and 0.5 MHz; `doc/design_notes.rst` gives the
 reasons and the three attempts.
 
-At tt the untrimmed filter sits at 7827 Hz at the nominal code 27. The trim
-picks code 25, which gives 7980 Hz with Q 0.7316, 0.012 dB at 1 kHz and 0.85
+At tt the untrimmed filter sits at 7700 Hz at the nominal code 27. The trim
+picks code 23, which gives 8003 Hz with Q 0.7317, 0.012 dB at 1 kHz and 0.84
 dB at bp at f0 (`trim` bench at tt in the same run). The plot below is from
 `make response` in the same CI run.
 
@@ -251,9 +252,9 @@ resistors):
 
 | Corner | Before trim, code 27 | After trim |
 |---|---|---|
-| tt | 7800 to 7866 Hz (29.5 Hz sigma) | 7968 to 8032 Hz (21.9 Hz sigma) |
-| slow | 6172 to 6226 Hz (24.9 Hz sigma) | 7964 to 8023 Hz (18.7 Hz sigma) |
-| fast | 10197 to 10278 Hz (35.9 Hz sigma) | 7971 to 8011 Hz (11.3 Hz sigma) |
+| tt | 7673 to 7738 Hz (29.0 Hz sigma) | 7964 to 8038 Hz (26.4 Hz sigma) |
+| slow | 6045 to 6098 Hz (24.2 Hz sigma) | 7956 to 8044 Hz (30.0 Hz sigma) |
+| fast | 10085 to 10166 Hz (35.6 Hz sigma) | 7980 to 8030 Hz (16.9 Hz sigma) |
 
 After the trim the spread is set by the code step of about 1.3 %, since each
 sample lands on its own code.
@@ -282,6 +283,6 @@ and Q and fails q, and `kick_switch_on_disable`, the start-up kick's
 series switch driven from the wrong level, fails wake.
 
 At tt the model's 33.2 uVrms at lp (transistors 33.4 uVrms) splits into the Z
-current 27.6 uV, the error amplifier 14.0 uV, Rx1 9.0 uV, vcm 7.0 uV, Rz 4.2
+current 27.5 uV, the error amplifier 14.0 uV, Rx1 9.0 uV, vcm 7.0 uV, Rz 4.2
 uV and the source 1.1 uV (model bench, sign-off run). Before the vcm reference
 was filtered, vcm gave 28.7 uV of 44.3 uV.
