@@ -33,8 +33,9 @@ ground vcm. With an ideal conveyor
 so the gain is +1 at DC, f0 is 1/(2 pi C sqrt(Rx1 Rz)) with C1 = C1z = C, and
 Q = 0.5 sqrt(Rz/Rx1) rests on a resistor ratio. Rx1 (703 kohm) is eight and Rz
 (1.41 Mohm) sixteen segments of one res_high_po unit, and each bank is 69 fixed
-and 63 switched units of one 9.7 um cap_mim_m3_1 cell (0.195 pF at tt). One
-trim code sets both banks, so the trim moves f0 and leaves Q alone.
+and 63 switched units of one 9.7 um cap_mim_m3_1 cell (0.195 pF at tt, model
+bench, sign-off run, extracted bank). One trim code sets both banks, so the
+trim moves f0 and leaves Q alone.
 
 The conveyor's error amplifier (EA) is made of nfet_01v8_lvt and pfet_01v8_lvt
 inverters on a rail vinv that a replica in inv_bias sets, with a Nauta load. A

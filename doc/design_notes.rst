@@ -1424,6 +1424,10 @@ Bank layout on the way
    * top and vcm ran side by side 0.2 um apart through every row, 226 fF of
      coupling; 0.4 um apart it was 174 fF, and with vcm moved below the bit
      lines 16 fF.
+   * The first small capm contact, tried on the one-cell script of Plate
+     capacitance counted twice (below), had its metal4 flush with the
+     contact, and Magic's DRC gave four met4.3 errors at its corners. The
+     metal4 now overlaps the contact by 0.005 um on every side.
    * Tries that did not help were dropped: the top line below the bit lines
      (top's shunt up 11 fF at code 0), bit lines 0.8 um lower (up 26 fF at
      code 63), metal3 fill between fixed plates (up 4.6 fF) and top fed from

@@ -23,11 +23,12 @@ With an ideal conveyor the response is
 lp/vin = 1 / (s^2 C1 C1z Rx1 Rz + s (C1 + C1z) Rx1 + 1), so Q = 0.5 sqrt(Rz/Rx1)
 rests on a resistor ratio and the bank moves f0 alone. Rx1 is eight and Rz
 sixteen segments of one 87.9 kohm res_high_po unit, and each bank is 69 fixed
-and 63 switched units of one 9.7 um cap_mim_m3_1 cell (0.195 pF at tt). The
-X stage drives the X pair class AB from an inverter on the EA's rail split at
-its drains, so the pair idles at 0.13 to 0.24 uA (operating point of the
-`xloop` deck, schematic) and delivers 3.0 to 8.6 uA either way (`core` bench at the three corners,
-extracted core). The conveyor core, the trim bank and the resistor strings
+and 63 switched units of one 9.7 um cap_mim_m3_1 cell (0.195 pF at tt, model
+bench in the sign-off run named under Results, extracted bank). The X stage
+drives the X pair class AB from an inverter on the EA's rail split at its
+drains, so the pair idles at 0.13 to 0.24 uA (operating point of the `xloop`
+deck, schematic) and delivers 3.0 to 8.6 uA either way (`core` bench at the
+three corners, extracted core). The conveyor core, the trim bank and the resistor strings
 are drawn, each by its own Magic script in `layout/`, and simulated from
 their capacitance-only extractions; the bias cells and the top level stay
 schematic, with estimated wire loads for the top level's wires.
